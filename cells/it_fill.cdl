@@ -1,0 +1,3 @@
+.SUBCKT it_fill VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,2 @@
+class IteraError(Exception):
+    """A failure with a one-line reason for the user."""

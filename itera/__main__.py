@@ -1,0 +1,70 @@
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import IteraError, cells, kit
+
+
+def times(step, wall, cpu, build):
+    build.mkdir(parents=True, exist_ok=True)
+    with (build / "times.txt").open("a") as out:
+        out.write(f"{step:<32} wall {wall:8.1f} s   cpu {cpu:8.1f} s\n")
+
+
+def command_cells(args):
+    if args.only and args.batch:
+        raise IteraError("give --only or --batch, not both")
+    kit.root(args.kit)
+    if args.only:
+        names, batch = args.only, None
+    else:
+        batch = args.batch or "core"
+        names = cells.drawn(cells.batch(batch))
+    from .build import build
+    return build(names, Path("build"), batch)
+
+
+def command_check(args):
+    config = Path("signoff") / f"{args.batch}.toml"
+    cells.batch(args.batch)
+    if not config.is_file():
+        raise IteraError(f"no sign-off configuration {config}")
+    if not shutil.which("signoff"):
+        raise IteraError("'signoff' is not on PATH")
+    result = subprocess.run(["signoff", "run", str(config), "--only", "drc,abutment,lvs,lef,original"])
+    return result.returncode
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m itera", description="itera-carry cell library")
+    parser.add_argument("--kit", default=kit.KIT, help="process kit under PDK_ROOT")
+    sub = parser.add_subparsers(dest="command", required=True)
+    one = sub.add_parser("cells", help="generate cells into build/")
+    one.add_argument("--only", nargs="+", metavar="CELL")
+    one.add_argument("--batch")
+    two = sub.add_parser("check", help="drc, abutment, lvs, lef and original through signoff")
+    two.add_argument("--batch", default="core")
+    args = parser.parse_args(argv)
+    wall, cpu = time.monotonic(), time.process_time()
+    try:
+        kit.root(args.kit)
+        if args.command == "cells":
+            command_cells(args)
+            code = 0
+        else:
+            code = command_check(args)
+    except IteraError as error:
+        print(f"itera: {error}", file=sys.stderr)
+        return 1
+    children = os.times()
+    cpu = time.process_time() - cpu + children.children_user + children.children_system
+    times(f"itera {args.command}", time.monotonic() - wall, cpu, Path("build"))
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main())

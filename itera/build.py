@@ -1,0 +1,72 @@
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+
+from . import IteraError, cells, lef, magic
+from .draw import Canvas
+
+GENERATOR = "python -m itera cells"
+
+
+def replace(path, write):
+    """Write through a temporary file, so a failed build leaves the old file in place."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_name(path.name + ".part")
+    write(part)
+    os.replace(part, path)
+
+
+def draw(cell, build):
+    """Generate one cell into build/magic/CELL and return its canvas, written to nothing yet."""
+    canvas = Canvas(cell.name, cell.sites)
+    placed = {}
+    if cell.devices:
+        made = magic.run(cell.devices, build / "magic" / cell.name)
+        for device in cell.devices:
+            placed[device.name] = canvas.place(device, made[magic.variant(device)][0])
+    cell.draw(canvas, placed)
+    canvas.check_access([port.name for port in cell.ports if port.direction not in ("power", "ground")])
+    return canvas
+
+
+def build(names, build, batch=None, log=print):
+    """Draw the named cells and write build/CELL.gds, build/lef/CELL.lef and, for a batch, build/BATCH.gds."""
+    start = time.monotonic()
+    chosen = [cells.load(name) for name in names]
+    stage = build / "stage"
+    stage.mkdir(parents=True, exist_ok=True)
+
+    def one(cell):
+        began = time.monotonic()
+        canvas = draw(cell, build)
+        canvas.write(stage / f"{cell.name}.gds")
+        text = lef.write_cell(stage / f"{cell.name}.gds", cell, GENERATOR)
+        log(f"{cell.name}: {canvas.width:.2f} x 4.62 um, {time.monotonic() - began:.1f} s")
+        return cell, text
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(chosen), os.cpu_count() or 1))) as pool:
+        results = list(pool.map(one, chosen))
+
+    # Every cell is drawn before any file in build/ is replaced.
+    for cell, text in results:
+        replace(build / f"{cell.name}.gds", lambda part, cell=cell: os.replace(stage / f"{cell.name}.gds", part))
+        replace(build / "lef" / f"{cell.name}.lef", lambda part, text=text: part.write_text(text))
+    replace(build / "lef" / "it_site.lef", lambda part: part.write_text(lef.site_lef(GENERATOR)))
+    if batch:
+        replace(build / f"{batch}.gds", lambda part: merge([build / f"{cell.name}.gds" for cell, _ in results], part))
+    log(f"{len(results)} cells in {time.monotonic() - start:.1f} s")
+    return [cell.name for cell, _ in results]
+
+
+def merge(paths, target):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for path in paths:
+        layout.read(str(path))
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    options.gds2_libname = "itera"
+    layout.write(str(target), options)

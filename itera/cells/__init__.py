@@ -1,0 +1,106 @@
+import importlib
+import re
+from dataclasses import dataclass, field
+
+from .. import IteraError
+from ..kit import LV_LENGTH, LV_MIN_WIDTH
+
+DIRECTIONS = {"input", "output", "inout", "power", "ground"}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str           # nmos or pmos
+    w: float            # um, each finger
+    x: float            # Activ centre in the cell, um
+    y: float
+    nf: int = 1
+    l: float = LV_LENGTH
+    nets: dict = field(default_factory=dict)   # d g s b, as in the schematic
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    sites: int
+    ports: tuple
+    devices: tuple
+    draw: object        # draw(canvas, placed devices)
+    function: dict = field(default_factory=dict)   # output: Verilog expression
+
+    def __post_init__(self):
+        check(self)
+
+
+def fail(cell, reason):
+    raise IteraError(f"cell description {getattr(cell, 'name', '?')}: {reason}")
+
+
+def check(cell):
+    if not isinstance(cell.name, str) or not re.fullmatch(r"it_[a-z0-9]+(_[a-z0-9]+)*", cell.name):
+        fail(cell, f"name {cell.name!r} is not it_ followed by lower-case words")
+    if not isinstance(cell.sites, int) or isinstance(cell.sites, bool) or cell.sites < 1:
+        fail(cell, f"sites must be a whole number of at least 1, not {cell.sites!r}")
+    names = []
+    for port in cell.ports:
+        if not isinstance(port, Port) or port.direction not in DIRECTIONS:
+            fail(cell, f"port {port!r} needs a name and one of {', '.join(sorted(DIRECTIONS))}")
+        names.append(port.name)
+    if len(set(names)) != len(names):
+        fail(cell, "a port is listed twice")
+    for supply in ("VDD", "VSS"):
+        if supply not in names:
+            fail(cell, f"no {supply} port")
+    seen = set()
+    for device in cell.devices:
+        if not isinstance(device, Device):
+            fail(cell, f"{device!r} is not a Device")
+        if device.name in seen:
+            fail(cell, f"device {device.name} is listed twice")
+        seen.add(device.name)
+        if device.kind not in ("nmos", "pmos"):
+            fail(cell, f"device {device.name} is a {device.kind!r}, not nmos or pmos")
+        for key in ("w", "x", "y", "l"):
+            value = getattr(device, key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                fail(cell, f"device {device.name} has {key} = {value!r}, not a number of um")
+        if not isinstance(device.nf, int) or isinstance(device.nf, bool) or device.nf < 1:
+            fail(cell, f"device {device.name} has nf = {device.nf!r}, not a whole number of fingers")
+        if device.w < LV_MIN_WIDTH - 1e-9:
+            fail(cell, f"device {device.name} is {device.w} um wide, under the kit's {LV_MIN_WIDTH} um")
+        if abs(device.l - LV_LENGTH) > 1e-9:
+            fail(cell, f"device {device.name} has l = {device.l} um; the library uses {LV_LENGTH} um")
+    if not callable(cell.draw):
+        fail(cell, "draw is not a function")
+
+
+# BATCHES
+MODULES = {"it_inv_1": "inv", "it_tap": "tie", "it_fill": "tie"}
+BATCHES = {"core": ["it_inv_1", "it_xx11", "it_fa21", "it_tap", "it_fill"]}
+
+
+def batch(name):
+    if name not in BATCHES:
+        raise IteraError(f"unknown batch '{name}'; batches are {', '.join(BATCHES)}")
+    return BATCHES[name]
+
+
+def drawn(names):
+    return [name for name in names if name in MODULES]
+
+
+def load(name):
+    if name not in MODULES:
+        known = sorted({cell for cells in BATCHES.values() for cell in cells})
+        if name in known:
+            raise IteraError(f"{name} has no generator yet")
+        raise IteraError(f"unknown cell '{name}'; cells are {', '.join(known)}")
+    module = importlib.import_module(f"{__name__}.{MODULES[name]}")
+    return module.CELLS[name]

@@ -1,0 +1,155 @@
+import klayout.db as db
+
+from . import IteraError, template as t
+from .kit import DEVICE_LAYERS, LAYERS, RULES, TEMPLATE_IMPLANTS
+
+DBU = 0.001
+
+
+def nm(value):
+    return int(round(value / DBU))
+
+
+class Placed:
+    """One placed device: Activ box, gate poly boxes and source/drain Metal1 pads, left to right, in um."""
+
+    def __init__(self, device, region):
+        self.device = device
+        self.activ = region["Activ"].bbox().to_dtype(DBU)
+        self.gates = sorted((shape.bbox().to_dtype(DBU) for shape in region["GatPoly"].each()), key=lambda box: box.left)
+        self.pads = sorted((shape.bbox().to_dtype(DBU) for shape in region["Metal1"].each()), key=lambda box: box.left)
+        if len(self.gates) != device.nf or len(self.pads) != device.nf + 1:
+            raise IteraError(f"{device.name}: the generator drew {len(self.gates)} gates and {len(self.pads)} pads "
+                             f"for {device.nf} fingers")
+
+
+class Canvas:
+    """A cell on the row template, drawn flat in klayout.db with Metal1 kept by net."""
+
+    def __init__(self, name, sites):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.width = t.width(sites)
+        self.layers = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.nets = {}
+
+    # SHAPES
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+        self.cell.shapes(self.layers[layer]).insert(shape)
+        if layer == "Metal1" and net:
+            self.nets.setdefault(net, db.Region()).insert(shape)
+        return shape
+
+    def metal(self, net, x1, y1, x2, y2):
+        return self.box("Metal1", x1, y1, x2, y2, net)
+
+    def contact(self, x, y):
+        half = RULES["Cnt.a"] / 2
+        self.box("Cont", x - half, y - half, x + half, y + half)
+
+    def poly_contact(self, x, y):
+        """GatPoly landing with one Cont at (x, y); the caller draws its Metal1."""
+        half = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+        self.box("GatPoly", x - half, y - half, x + half, y + half)
+        self.contact(x, y)
+
+    def pin(self, net, x1, y1, x2, y2, label=True):
+        """Metal1 with pin purpose, and a label on the first piece; pin shapes become the LEF pin."""
+        self.metal(net, x1, y1, x2, y2)
+        self.box("Metal1.pin", x1, y1, x2, y2)
+        if not label:
+            return
+        label = db.Text(net, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
+        label.size = nm(0.1)
+        self.cell.shapes(self.layers["Metal1.text"]).insert(label)
+
+    # DEVICES
+    def place(self, device, path):
+        """Copy a generated device into the cell with its Activ centred on (device.x, device.y)."""
+        source = db.Layout()
+        source.read(str(path))
+        tops = source.top_cells()
+        if len(tops) != 1:
+            raise IteraError(f"{path} holds {len(tops)} top cells, not one device")
+        top = tops[0]
+        region = {}
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            shapes = db.Region(top.begin_shapes_rec(index))
+            if shapes.is_empty():
+                continue
+            key = next((name for name, number in LAYERS.items() if number == (info.layer, info.datatype)), None)
+            if key in TEMPLATE_IMPLANTS:
+                continue
+            if key not in DEVICE_LAYERS:
+                raise IteraError(f"{path}: the generator drew layer {info.layer}/{info.datatype}, which the template does not expect")
+            region[key] = shapes.merged()
+        if "Activ" not in region or "GatPoly" not in region:
+            raise IteraError(f"{path} holds no transistor")
+        centre = region["Activ"].bbox().center()
+        move = db.Trans(nm(device.x) - centre.x, nm(device.y) - centre.y)
+        placed = Placed(device, {key: shapes.transformed(move) for key, shapes in region.items()})
+        band = (t.NMOS_BOTTOM, t.NMOS_TOP) if device.kind == "nmos" else (t.PMOS_BOTTOM, t.PMOS_TOP)
+        activ = placed.activ
+        if activ.bottom < band[0] - 1e-6 or activ.top > band[1] + 1e-6:
+            raise IteraError(f"{self.name}: {device.name} Activ spans y {activ.bottom:.3f} to {activ.top:.3f}, "
+                             f"outside the {device.kind} band {band[0]} to {band[1]}")
+        if activ.left < t.SIDE_MARGIN - 1e-6 or activ.right > self.width - t.SIDE_MARGIN + 1e-6:
+            raise IteraError(f"{self.name}: {device.name} Activ is nearer than {t.SIDE_MARGIN} um to a cell side")
+        for key, shapes in region.items():
+            self.cell.shapes(self.layers[key]).insert(shapes.transformed(move))
+        return placed
+
+    # TEMPLATE
+    def template(self, psd_band=True, nwell_band=True):
+        """Rails, tap stripes, NWell, pSD and the cell outline."""
+        w, h = self.width, t.HEIGHT
+        half_rail, half_stripe = t.RAIL_WIDTH / 2, t.STRIPE_WIDTH / 2
+        self.box("prBoundary", 0, 0, w, h)
+        for net, y in (("VSS", 0.0), ("VDD", h)):
+            self.pin(net, 0, y - half_rail, w, y + half_rail)
+            self.box("Activ", 0, y - half_stripe, w, y + half_stripe)
+            x = t.STRIPE_CONT_OFFSET
+            while x < w:
+                self.contact(x, y)
+                x = t.um(x + t.STRIPE_CONT_PITCH)
+        self.box("pSD", -t.PSD_OVERHANG, -t.PSD_STRIPE_HALF, w + t.PSD_OVERHANG, t.PSD_STRIPE_HALF)
+        bottom = t.NWELL_BOTTOM if nwell_band else t.um(h - half_stripe - t.NWELL_OVERHANG)
+        self.box("NWell", -t.NWELL_OVERHANG, bottom, w + t.NWELL_OVERHANG, t.NWELL_TOP)
+        if psd_band:
+            self.box("pSD", 0, t.PSD_BAND_BOTTOM, w, t.PSD_BAND_TOP)
+
+    # PIN ACCESS
+    def access_points(self, net):
+        """Metal2 track crossings on free Metal1 tracks where a Via1 landing fits inside the net's Metal1."""
+        shapes = self.nets.get(net, db.Region()).merged()
+        points = []
+        for kx in range(round(self.width / t.M2_PITCH)):
+            x = t.m2_track(kx)
+            for ky in range(1, t.M1_TRACKS - 1):
+                y = t.m1_track(ky)
+                for dx, dy in t.VIA1_LANDINGS:
+                    landing = db.Region(db.Box(nm(x - dx / 2), nm(y - dy / 2), nm(x + dx / 2), nm(y + dy / 2)))
+                    if (landing - shapes).is_empty():
+                        points.append((x, y))
+                        break
+        return points
+
+    def check_access(self, nets):
+        for net in nets:
+            points = self.access_points(net)
+            if len(points) < t.MIN_ACCESS_POINTS:
+                raise IteraError(f"{self.name}: pin {net} has {len(points)} access points, "
+                                 f"the template wants {t.MIN_ACCESS_POINTS}")
+
+    # OUTPUT
+    def write(self, path):
+        self.cell.flatten(True)
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        options.gds2_write_cell_properties = False
+        options.gds2_libname = "itera"
+        self.layout.write(str(path), options)

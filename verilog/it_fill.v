@@ -1,0 +1,3 @@
+// Filler with rails and tap stripes, no logic.
+module it_fill ();
+endmodule

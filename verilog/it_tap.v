@@ -1,0 +1,3 @@
+// Well tie column, no logic.
+module it_tap ();
+endmodule
