@@ -1,18 +1,10 @@
 import argparse
-import os
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 from . import IteraError, cells, kit
-
-
-def times(step, wall, cpu, build):
-    build.mkdir(parents=True, exist_ok=True)
-    with (build / "times.txt").open("a") as out:
-        out.write(f"{step:<32} wall {wall:8.1f} s   cpu {cpu:8.1f} s\n")
 
 
 def command_cells(args):
@@ -49,7 +41,6 @@ def main(argv=None):
     two = sub.add_parser("check", help="drc, abutment, lvs, lef and original through signoff")
     two.add_argument("--batch", default="core")
     args = parser.parse_args(argv)
-    wall, cpu = time.monotonic(), time.process_time()
     try:
         kit.root(args.kit)
         if args.command == "cells":
@@ -60,9 +51,6 @@ def main(argv=None):
     except IteraError as error:
         print(f"itera: {error}", file=sys.stderr)
         return 1
-    children = os.times()
-    cpu = time.process_time() - cpu + children.children_user + children.children_system
-    times(f"itera {args.command}", time.monotonic() - wall, cpu, Path("build"))
     return code
 
 

@@ -2,9 +2,9 @@ from .. import template as t
 from . import Cell, Device, Port
 
 # SIZES
-# NMOS 0.74 um takes two Cont on each side; PMOS is 1.5 times wider for an even rise and fall.
+# NMOS 0.74 um takes two Cont a side. PMOS 1.30 um gives equal FO4 rise and fall at typ (benches/inv_fo4.sp).
 NMOS_W = 0.74
-PMOS_W = 1.12
+PMOS_W = 1.30
 GATE_X = t.m2_track(1)
 CONTACT_Y = t.m1_track(5)
 
