@@ -1,11 +1,13 @@
 import os
+import shutil
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
 
-from . import IteraError, cells, lef, magic
+from . import cells, lef, magic, template as t
 from .draw import Canvas
 
 GENERATOR = "python -m itera cells"
@@ -36,15 +38,21 @@ def build(names, build, batch=None, log=print):
     """Draw the named cells and write build/CELL.gds, build/lef/CELL.lef and, for a batch, build/BATCH.gds."""
     start = time.monotonic()
     chosen = [cells.load(name) for name in names]
-    stage = build / "stage"
-    stage.mkdir(parents=True, exist_ok=True)
+    build.mkdir(parents=True, exist_ok=True)
+    stage = Path(tempfile.mkdtemp(prefix=".stage-", dir=build))
+    try:
+        return finish(chosen, build, stage, batch, log, start)
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
 
+
+def finish(chosen, build, stage, batch, log, start):
     def one(cell):
         began = time.monotonic()
         canvas = draw(cell, build)
         canvas.write(stage / f"{cell.name}.gds")
         text = lef.write_cell(stage / f"{cell.name}.gds", cell, GENERATOR)
-        log(f"{cell.name}: {canvas.width:.2f} x 4.62 um, {time.monotonic() - began:.1f} s")
+        log(f"{cell.name}: {canvas.width:.2f} x {t.HEIGHT:.2f} um, {time.monotonic() - began:.1f} s")
         return cell, text
 
     with ThreadPoolExecutor(max_workers=max(1, min(len(chosen), os.cpu_count() or 1))) as pool:

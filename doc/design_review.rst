@@ -1,0 +1,71 @@
+Design review
+=============
+
+The first round of review read the specification and the plan and worked concrete cases through them. A second round added the cases marked R2. Each row gives the failing case, its severity, the fix in the plan or in the design, and the test or run that covers it. Status says whether that test or run is in CI today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - The core library has no buffer or tie cell, so ORFS's resize step stops with RSZ-0022 and the core block never reaches routing.
+     - blocker
+     - Row-cell blocks use our own OpenROAD Tcl with no resizer, clock tree or synthesis. ORFS serves only the die.
+     - ``routed`` of signoff/core.toml
+     - not yet (stage 4)
+   * - 2
+     - Nine it_fa21 carry stages closed by one inverter settle near 0.6 V and never oscillate.
+     - blocker
+     - Each ring stage is a carry path followed by it_inv_1. Benches start from the DC point and fail below five periods.
+     - ring benches at typ and slow, and a unit test on a dead ring deck
+     - not yet (stage 5)
+   * - 3
+     - Characterising every side state over the full grid costs about 1.9 h a corner for it_cmp42.
+     - blocker
+     - Side states are screened at five grid points and only the slowest is characterised over the grid. Seven load copies share a transient.
+     - CPU time per cell in build/times.txt, and a unit test of the screen in both orders
+     - not yet (stage 3)
+   * - 4
+     - The 1000-vector 16-bit workload runs 15 to 60 min a corner in one session, past signoff's bench limit.
+     - major
+     - Parallel sessions of 125 vectors, each starting from the vector before, with only supplies and outputs saved.
+     - the workload bench with its time logged, and a unit test that the chunks cover all 1000 transitions
+     - not yet (stage 8)
+   * - 5
+     - Tap contacts on a 0.36 um pitch break Cnt.a or Cnt.b where two cells abut on the 0.48 um site.
+     - major
+     - Tap Cont at x = 0.24 + 0.48 k in every cell (doc/template.md, tap policy).
+     - ``abutment`` of signoff/core.toml: it_inv_1, it_tap and it_fill in every pair and flip, 21 junctions clean
+     - in CI
+   * - 6
+     - Views written straight into lef/ are overwritten before the comparison, so a stale committed view passes.
+     - major
+     - Views go to build/ first and ``make views`` copies them. ``[[rebuilt]]`` compares lef/ with build/lef.
+     - ``rebuilt``, and the fault tests/faults/inv_pin_moved.patch that moves the Y pin of it_inv_1 in the generator and must fail ``rebuilt``
+     - in CI
+   * - 7
+     - A 16-stage it_fa21 carry settles 8.9 ns after carry in at slow, against 1.2 to 1.6 ns from Liberty, so a Liberty-timed capture reads wrong sums.
+     - major
+     - The 16-bit block's step and the die's capture period come from the extracted slow simulation, with both all-propagate transitions in the vectors.
+     - ``logic`` of the 16-bit block at slow
+     - not yet (stage 8)
+   * - 8
+     - The CI budget summed to 52 min with no die row, and a 2-core machine scales parallel steps by 4.
+     - major
+     - Budget kept in CPU-minutes for 8 and 2 cores. What cannot fit on 2 cores is listed in signoff/pending with its measured time.
+     - build/times.txt, printed by CI
+     - times printed in CI; the table is filled as stages land
+   * - R2-1
+     - At the plan's 3.5 ms per transistor per simulated ns, 1000 vectors of 20 ns on 336 transistors cost 392 CPU-minutes a corner, nine times the bench budget and past the 60-minute CI.
+     - major
+     - The arithmetic holds for the plan. Before stage 8 the workload is re-budgeted from a measured slice: all 1000 vectors at typ with a step checked against 10 ps, and at slow the all-propagate transitions and a fixed subset.
+     - pending row ``spec:proof:adder16_workload``, and the slice deck benches/adder16_slice.sp
+     - not built yet (stage 8)
+
+The reviewers also suspected that Magic's generator defaults (Via1, Metal2 and D, S, G text on every terminal) would disturb LVS and routing. The generator turns them off, and the ``lvs`` item of it_inv_1 runs on the result in CI.

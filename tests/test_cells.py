@@ -1,0 +1,62 @@
+import dataclasses
+import re
+
+import pytest
+
+from itera import IteraError, cells
+from itera.cells import Cell, Device, Port
+
+SUPPLIES = (Port("VDD", "power"), Port("VSS", "ground"))
+NMOS = Device("MN1", "nmos", w=0.74, x=0.72, y=1.63)
+
+
+def make(**changes):
+    fields = {"name": "it_test", "sites": 3, "ports": (Port("A", "input"), *SUPPLIES), "devices": (NMOS,),
+              "draw": lambda canvas, placed: None} | changes
+    return Cell(**fields)
+
+
+def fails(match, **changes):
+    with pytest.raises(IteraError, match=match) as error:
+        make(**changes)
+    assert "\n" not in str(error.value)
+
+
+def test_a_sound_description_passes():
+    assert make().name == "it_test"
+
+
+def test_width_at_the_kit_minimum_passes_and_just_under_fails():
+    make(devices=(dataclasses.replace(NMOS, w=0.15),))
+    fails("under the kit's 0.15 um", devices=(dataclasses.replace(NMOS, w=0.145),))
+
+
+def test_garbled_fields_fail():
+    fails("not a number", devices=(dataclasses.replace(NMOS, w="0.74u"),))
+    fails("not a whole number of fingers", devices=(dataclasses.replace(NMOS, nf=0),))
+    fails("not nmos or pmos", devices=(dataclasses.replace(NMOS, kind="nfet"),))
+    fails("uses 0.13 um", devices=(dataclasses.replace(NMOS, l=0.15),))
+    fails("listed twice", devices=(NMOS, NMOS))
+    fails("sites must be", sites=0)
+    fails("not it_", name="inv_1")
+    fails("no VSS port", ports=(Port("A", "input"), Port("VDD", "power")))
+    fails("needs a name and one of", ports=(Port("A", "sideways"), *SUPPLIES))
+    fails("draw is not a function", draw=None)
+
+
+def test_unknown_and_undrawn_cells():
+    with pytest.raises(IteraError, match="unknown cell 'it_nand9'"):
+        cells.load("it_nand9")
+    with pytest.raises(IteraError, match="it_xx11 has no generator yet"):
+        cells.load("it_xx11")
+    with pytest.raises(IteraError, match="unknown batch"):
+        cells.batch("nobatch")
+
+
+def test_every_generator_has_a_schematic_with_its_port_order():
+    from conftest import ROOT
+    for name in cells.MODULES:
+        cell = cells.load(name)
+        text = (ROOT / "cells" / f"{name}.cdl").read_text()
+        line = re.search(rf"^\.SUBCKT {name} (.*)$", text, re.M | re.I)
+        assert line and line.group(1).split() == [port.name for port in cell.ports], name

@@ -1,0 +1,64 @@
+import os
+import shutil
+import sys
+
+from conftest import CASES, copy_package, itera, snapshot
+
+
+def refused(result, words):
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("itera: ") and words in lines[0], result.stderr
+
+
+def test_unknown_cell_fails_and_keeps_the_build(built):
+    before = snapshot(built)
+    refused(itera(["cells", "--only", "it_nand9"], built), "unknown cell 'it_nand9'")
+    assert snapshot(built) == before
+
+
+def test_cell_without_generator_fails(built):
+    refused(itera(["cells", "--only", "it_fa21"], built), "it_fa21 has no generator yet")
+
+
+def test_pdk_root_unset_or_wrong_fails(built):
+    before = snapshot(built)
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    refused(itera(["cells", "--only", "it_inv_1"], built, env), "PDK_ROOT is not set")
+    refused(itera(["cells", "--only", "it_inv_1"], built, env | {"PDK_ROOT": str(built)}), "holds no ihp-sg13g2")
+    assert snapshot(built) == before
+
+
+def test_made_up_kit_fails(built):
+    before = snapshot(built)
+    refused(itera(["--kit", "nokit", "cells", "--only", "it_inv_1"], built), "unknown kit 'nokit'")
+    assert snapshot(built) == before
+
+
+def test_missing_magic_fails(built, tmp_path):
+    before = snapshot(built)
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    env = dict(os.environ) | {"PATH": str(empty)}
+    refused(itera(["cells", "--batch", "core"], built, env), "'magic' is not on PATH")
+    assert snapshot(built) == before
+
+
+def test_garbled_description_fails(built, tmp_path):
+    before = snapshot(built)
+    package = copy_package(tmp_path / "garbled")
+    shutil.copy(CASES / "garbled_inv.py", package / "itera" / "cells" / "inv.py")
+    refused(itera(["cells", "--batch", "core"], built, package=package), "device MN1 has w = '0.74um'")
+    assert snapshot(built) == before
+
+
+def test_two_builds_are_identical(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    for folder in (first, second):
+        folder.mkdir()
+        result = itera(["cells", "--batch", "core"], folder)
+        assert result.returncode == 0, result.stderr
+    one, two = snapshot(first), snapshot(second)
+    names = {str(path) for path in one}
+    assert {"build/it_inv_1.gds", "build/core.gds", "build/lef/it_inv_1.lef", "build/lef/it_site.lef"} <= names
+    assert one == two

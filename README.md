@@ -1,0 +1,51 @@
+# itera-carry
+
+itera-carry is a standard-cell library for IHP SG13G2 and the adder test die built from it. The die compares full-adder styles by energy per add at 1.2 V after layout and extraction. Every cell is generated from Python: Magic 8.3's device generators draw the transistors, klayout.db places and wires them on the library's own row template, and the machine's `signoff` command judges the result.
+
+## Use
+
+The main job builds the default batch (`core`) into `build/`:
+
+    python -m itera cells
+
+This writes `build/CELL.gds` for each drawn cell, the merged `build/core.gds`, and `build/lef/`. Other forms:
+
+    python -m itera cells --only it_inv_1
+    python -m itera check --batch core      # signoff's drc, abutment, lvs, lef and original
+    make views                              # copy build/lef into lef/
+
+The test command, which CI runs through `.ci/run`:
+
+    make test
+
+It runs pytest, builds the core batch and runs `signoff run signoff/core.toml` whole, then prints `signoff/pending` and `build/times.txt`.
+
+## Sign-off
+
+`signoff` is the project's sign-off. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, which is the state of the library until every stage has landed. `signoff/core.limits.toml` is a locked copy of the specification's part of the configuration, and `signoff run` compares it with the lock.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 with the kit's magicrc | `sg13g2::sg13_lv_nmos` and `sg13_lv_pmos` device generators |
+| KLayout 0.30 Python module (`klayout` from PyPI, pinned in requirements.txt) | placing, wiring, GDS and LEF |
+| ngspice 45 | sizing benches in benches/, characterisation from stage 3 |
+| signoff | DRC, LVS, extraction, LEF, logic and Liberty checks |
+| IHP SG13G2 under `PDK_ROOT` | devices, rules, models |
+| Python 3.11, pytest, GNU make, patch, /usr/bin/time | build and tests |
+
+`.ci/run` installs the Debian and Python packages and checks that the tools of the machine image (Magic, ngspice, KLayout, signoff and the kit) are present. Every package named in the specification is served here, so none is replaced.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| itera/ | The generator: template, kit numbers, Magic Tcl writer, drawing, LEF writer, CLI |
+| itera/cells/ | One module a cell family: devices, sizes and wiring |
+| cells/ | Schematics in CDL, written from the circuit |
+| lef/, verilog/ | Committed views |
+| benches/ | ngspice decks used for sizing |
+| signoff/ | Sign-off configuration, locked limits and the pending list |
+| doc/ | Row template, design review |
+| tests/ | pytest, test inputs (cases), fault patches (faults) |

@@ -1,0 +1,66 @@
+# Row template
+
+The library has its own site and tracks because its rows never abut sg13g2_stdcell. Every number below is written once in `itera/template.py`, and each rule value comes from `itera/kit.py` under its name in the SG13G2 Layout Rules document. The rule values are compared with the kit's DRC deck in `tests/test_template.py`.
+
+## Site and tracks
+
+| Item | Value |
+|---|---|
+| Site | `itSite`, 0.48 x 4.62 um, SYMMETRY Y |
+| Cell width | a whole number of sites |
+| Metal1 tracks, horizontal | y = 0.21 + 0.42 k, k = 0..10 |
+| Metal2 tracks, vertical | x = 0.24 + 0.48 k |
+| Rails | Metal1, 0.48 um wide, VSS centred on y = 0 and VDD on y = 4.62 |
+
+Rows are flipped in pairs so that neighbouring rows share a rail and its tap stripe. The 0.48 um rail covers tracks 0 and 10 and leaves 0.31 um to a 0.16 um wire on track 1, which keeps the wide-line spacing M1.e (0.22 um). Tracks 1 to 9 are free for signals.
+
+## Wells, implant and device bands
+
+| Layer or band | y extent (um) | Set by |
+|---|---|---|
+| ptap stripe, Activ | -0.15 to 0.15 | Cnt.c around a 0.16 um Cont |
+| pSD over the ptap stripe | -0.18 to 0.18, 0.07 past each side | pSD.c1, Cnt.g2 |
+| NMOS Activ | 0.48 to 2.00 | pSD.j from the stripe's pSD, NW.d from NWell |
+| NWell | 2.31 to 5.01, 0.24 past each side | NW.e around the ntap stripe |
+| pSD band | 2.31 to 4.44 | pSD.i over PMOS gates, pSD.d1 from the ntap stripe |
+| PMOS Activ | 2.62 to 4.26 | NW.c inside NWell, Act.b from the ntap stripe |
+| ntap stripe, Activ | 4.47 to 4.77 | as the ptap stripe |
+
+The NWell and pSD edges are fixed, so every cell meets its neighbours with the same edges and flipped rows merge their wells. Magic's generators draw NWell and pSD around each PMOS. We drop those shapes and draw the template's bands instead, which removes the notches and spacing errors that the generator's own implants would make at the band edges.
+
+Device Activ keeps 0.18 um (pSD.c) from the cell's sides. it_tap leaves the pSD band out, so a neighbour's pSD ends at the shared side and must still enclose the neighbour's PMOS.
+
+## Tap policy
+
+Every cell carries the ptap stripe under VSS and the ntap stripe under VDD, each 0.30 um of Activ centred on the cell edge and contacted to its rail by one Cont a site, at x = 0.24 + 0.48 k. The pattern tiles at any width and is symmetric under MY, so a row is one continuous guard ring with Cont 0.32 um apart across every junction (Cnt.b asks 0.18 um). A 0.36 um contact pitch would break this at the second site (design review, finding 5).
+
+Any source or drain is therefore within 1.9 um of its tie, far inside LU.a and LU.b (20 um), and no row needs tap cells. it_tap adds a full-height tie column for rows that want denser ties: a ptap column from the VSS stripe up to 0.24 um below NWell (NW.f) and an ntap column from 0.24 um inside NWell (NW.e) up to the VDD stripe, each with four Cont on the Metal1 tracks and a Metal1 strap to its rail. it_fill carries the rails, stripes, NWell and pSD band, so the guard ring and both wells stay continuous across gaps.
+
+## Pins
+
+Pins are on Metal1 only, drawn with the pin purpose (8/2) and labelled with Metal1 text (8/25). The generator refuses a cell unless each signal pin holds at least two access points. An access point is a crossing of a Metal2 track with one of the Metal1 tracks 1 to 9 where a Via1 landing of the kit's technology LEF (0.29 x 0.21 um or 0.21 x 0.29 um) fits inside the pin's Metal1. Vertical pin strips are 0.22 um wide so that the 0.21 um landing fits with 5 nm to spare.
+
+The LEF is written from the GDS: SIZE from prBoundary, each pin from its pin shapes, and every other Metal1 shape as OBS. Supply pins are the rails. The straps from sources to rails are OBS.
+
+## Sizing
+
+Devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. An NMOS of 0.74 um takes two Cont on each side. The PMOS width is set where the fanout-of-4 rise and fall delays are equal at typ, from `benches/inv_fo4.sp` (schematic, mos_tt, 1.2 V, 25 C, ideal 50 ps input ramp):
+
+| PMOS width (um) | FO4 rise (ps) | FO4 fall (ps) |
+|---|---|---|
+| 1.12 | 48.1 | 44.7 |
+| 1.20 | 47.4 | 45.6 |
+| 1.30 | 46.8 | 46.7 |
+| 1.40 | 46.2 | 47.8 |
+
+it_inv_1 uses 0.74 um and 1.30 um. The same deck at mos_ss, 1.08 V and 125 C gives 71.6 ps rise and 73.2 ps fall at 1.30 um.
+
+## Cells
+
+| Cell | Sites | Area (um2) | Devices |
+|---|---|---|---|
+| it_inv_1 | 3 | 6.65 | NMOS 0.74, PMOS 1.30 |
+| it_tap | 2 | 4.44 | none |
+| it_fill | 1 | 2.22 | none |
+
+The areas are the `area_um2` figures of `signoff run signoff/core.toml`. For comparison, sg13g2_inv_1 is 1.44 x 3.78 um (5.44 um2) on the kit's shorter row.
