@@ -5,18 +5,17 @@ import sys
 from pathlib import Path
 
 from . import IteraError, cells, kit
+from .build import build
 
 
 def command_cells(args):
     if args.only and args.batch:
         raise IteraError("give --only or --batch, not both")
-    kit.root(args.kit)
     if args.only:
         names, batch = args.only, None
     else:
         batch = args.batch or "core"
         names = cells.drawn(cells.batch(batch))
-    from .build import build
     return build(names, Path("build"), batch)
 
 
@@ -31,8 +30,14 @@ def command_check(args):
     return result.returncode
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"itera: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m itera", description="itera-carry cell library")
+    parser = Parser(prog="python -m itera", description="itera-carry cell library")
     parser.add_argument("--kit", default=kit.KIT, help="process kit under PDK_ROOT")
     sub = parser.add_subparsers(dest="command", required=True)
     one = sub.add_parser("cells", help="generate cells into build/")

@@ -147,7 +147,6 @@ class Canvas:
 
     # OUTPUT
     def write(self, path):
-        self.cell.flatten(True)
         options = db.SaveLayoutOptions()
         options.gds2_write_timestamps = False
         options.gds2_write_cell_properties = False

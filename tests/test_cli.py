@@ -1,8 +1,6 @@
 import os
-import shutil
-import sys
 
-from conftest import CASES, copy_package, itera, snapshot
+from conftest import copy_package, itera, snapshot
 
 
 def refused(result, words):
@@ -47,7 +45,10 @@ def test_missing_magic_fails(built, tmp_path):
 def test_garbled_description_fails(built, tmp_path):
     before = snapshot(built)
     package = copy_package(tmp_path / "garbled")
-    shutil.copy(CASES / "garbled_inv.py", package / "itera" / "cells" / "inv.py")
+    module = package / "itera" / "cells" / "inv.py"
+    text = module.read_text()
+    assert 'Device("MN1", "nmos", w=NMOS_W,' in text
+    module.write_text(text.replace('Device("MN1", "nmos", w=NMOS_W,', 'Device("MN1", "nmos", w="0.74um",'))
     refused(itera(["cells", "--batch", "core"], built, package=package), "device MN1 has w = '0.74um'")
     assert snapshot(built) == before
 
@@ -62,3 +63,9 @@ def test_two_builds_are_identical(tmp_path):
     names = {str(path) for path in one}
     assert {"build/it_inv_1.gds", "build/core.gds", "build/lef/it_inv_1.lef", "build/lef/it_site.lef"} <= names
     assert one == two
+
+
+def test_bad_arguments_fail_on_one_line(tmp_path):
+    refused(itera(["cells", "--colour"], tmp_path), "unrecognized arguments: --colour")
+    refused(itera(["cells", "--only", "it_inv_1", "--batch", "core"], tmp_path), "give --only or --batch, not both")
+    refused(itera(["check", "--batch", "nobatch"], tmp_path), "unknown batch 'nobatch'")
