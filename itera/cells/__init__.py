@@ -1,6 +1,6 @@
 import importlib
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .. import IteraError
 from ..kit import LV_LENGTH, LV_MIN_WIDTH
@@ -17,7 +17,6 @@ class Device:
     y: float
     nf: int = 1
     l: float = LV_LENGTH
-    nets: dict = field(default_factory=dict)   # d g s b, as in the schematic
 
 
 @dataclass(frozen=True)
@@ -33,7 +32,6 @@ class Cell:
     ports: tuple
     devices: tuple
     draw: object        # draw(canvas, placed devices)
-    function: dict = field(default_factory=dict)   # output: Verilog expression
 
     def __post_init__(self):
         check(self)

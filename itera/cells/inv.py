@@ -40,12 +40,9 @@ CELLS = {
         sites=3,
         ports=(Port("A", "input"), Port("Y", "output"), Port("VDD", "power"), Port("VSS", "ground")),
         devices=(
-            Device("MN1", "nmos", w=NMOS_W, x=GATE_X, y=t.um(t.NMOS_TOP - NMOS_W / 2),
-                   nets={"d": "Y", "g": "A", "s": "VSS", "b": "VSS"}),
-            Device("MP1", "pmos", w=PMOS_W, x=GATE_X, y=t.um(t.PMOS_BOTTOM + PMOS_W / 2),
-                   nets={"d": "Y", "g": "A", "s": "VDD", "b": "VDD"}),
+            Device("MN1", "nmos", w=NMOS_W, x=GATE_X, y=t.um(t.NMOS_TOP - NMOS_W / 2)),
+            Device("MP1", "pmos", w=PMOS_W, x=GATE_X, y=t.um(t.PMOS_BOTTOM + PMOS_W / 2)),
         ),
         draw=draw,
-        function={"Y": "!A"},
     ),
 }
