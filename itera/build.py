@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import cells, lef, magic, template as t
-from .draw import Canvas
+from .draw import Canvas, save
 
 GENERATOR = "python -m itera cells"
 
@@ -21,12 +21,12 @@ def replace(path, write):
     os.replace(part, path)
 
 
-def draw(cell, build):
+def draw(cell, folder):
     """Generate one cell into build/magic/CELL and return its canvas, written to nothing yet."""
     canvas = Canvas(cell.name, cell.sites)
     placed = {}
     if cell.devices:
-        made = magic.run(cell.devices, build / "magic" / cell.name)
+        made = magic.run(cell.devices, folder / "magic" / cell.name)
         for device in cell.devices:
             placed[device.name] = canvas.place(device, made[magic.variant(device)][0])
     cell.draw(canvas, placed)
@@ -34,22 +34,22 @@ def draw(cell, build):
     return canvas
 
 
-def build(names, build, batch=None, log=print):
+def build(names, folder, batch=None, log=print):
     """Draw the named cells and write build/CELL.gds, build/lef/CELL.lef and, for a batch, build/BATCH.gds."""
     start = time.monotonic()
     chosen = [cells.load(name) for name in names]
-    build.mkdir(parents=True, exist_ok=True)
-    stage = Path(tempfile.mkdtemp(prefix=".stage-", dir=build))
+    folder.mkdir(parents=True, exist_ok=True)
+    stage = Path(tempfile.mkdtemp(prefix=".stage-", dir=folder))
     try:
-        return finish(chosen, build, stage, batch, log, start)
+        return finish(chosen, folder, stage, batch, log, start)
     finally:
         shutil.rmtree(stage, ignore_errors=True)
 
 
-def finish(chosen, build, stage, batch, log, start):
+def finish(chosen, folder, stage, batch, log, start):
     def one(cell):
         began = time.monotonic()
-        canvas = draw(cell, build)
+        canvas = draw(cell, folder)
         canvas.write(stage / f"{cell.name}.gds")
         text = lef.write_cell(stage / f"{cell.name}.gds", cell, GENERATOR)
         log(f"{cell.name}: {canvas.width:.2f} x {t.HEIGHT:.2f} um, {time.monotonic() - began:.1f} s")
@@ -60,11 +60,11 @@ def finish(chosen, build, stage, batch, log, start):
 
     # Every cell is drawn before any file in build/ is replaced.
     for cell, text in results:
-        replace(build / f"{cell.name}.gds", lambda part, cell=cell: os.replace(stage / f"{cell.name}.gds", part))
-        replace(build / "lef" / f"{cell.name}.lef", lambda part, text=text: part.write_text(text))
-    replace(build / "lef" / "it_site.lef", lambda part: part.write_text(lef.site_lef(GENERATOR)))
+        replace(folder / f"{cell.name}.gds", lambda part, cell=cell: os.replace(stage / f"{cell.name}.gds", part))
+        replace(folder / "lef" / f"{cell.name}.lef", lambda part, text=text: part.write_text(text))
+    replace(folder / "lef" / "it_site.lef", lambda part: part.write_text(lef.site_lef(GENERATOR)))
     if batch:
-        replace(build / f"{batch}.gds", lambda part: merge([build / f"{cell.name}.gds" for cell, _ in results], part))
+        replace(folder / f"{batch}.gds", lambda part: merge([folder / f"{cell.name}.gds" for cell, _ in results], part))
     log(f"{len(results)} cells in {time.monotonic() - start:.1f} s")
     return [cell.name for cell, _ in results]
 
@@ -74,7 +74,4 @@ def merge(paths, target):
     layout.dbu = 0.001
     for path in paths:
         layout.read(str(path))
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    options.gds2_libname = "itera"
-    layout.write(str(target), options)
+    save(layout, target)

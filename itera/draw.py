@@ -147,8 +147,13 @@ class Canvas:
 
     # OUTPUT
     def write(self, path):
-        options = db.SaveLayoutOptions()
-        options.gds2_write_timestamps = False
-        options.gds2_write_cell_properties = False
-        options.gds2_libname = "itera"
-        self.layout.write(str(path), options)
+        save(self.layout, path)
+
+
+def save(layout, path):
+    """GDS with no time stamps, so equal layouts give equal bytes."""
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    options.gds2_write_cell_properties = False
+    options.gds2_libname = "itera"
+    layout.write(str(path), options)

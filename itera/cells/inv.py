@@ -1,4 +1,5 @@
 from .. import template as t
+from ..kit import RULES
 from . import Cell, Device, Port
 
 # SIZES
@@ -16,7 +17,8 @@ def draw(canvas, placed):
     # GATE
     canvas.poly_contact(GATE_X, CONTACT_Y)
     gate_x = nmos.gates[0].center().x
-    canvas.box("GatPoly", gate_x - 0.065, nmos.gates[0].top, gate_x + 0.065, pmos.gates[0].bottom)
+    half = RULES["Gat.a"] / 2
+    canvas.box("GatPoly", gate_x - half, nmos.gates[0].top, gate_x + half, pmos.gates[0].bottom)
     reach = 0.145
     canvas.pin("A", t.m2_track(0) - reach, CONTACT_Y - 0.105, GATE_X + reach, CONTACT_Y + 0.105)
 
