@@ -41,13 +41,13 @@ The first round of review read the specification and the plan and worked concret
      - Tap contacts on a 0.36 um pitch break Cnt.a or Cnt.b where two cells abut on the 0.48 um site.
      - major
      - Tap Cont at x = 0.24 + 0.48 k in every cell (doc/template.md, tap policy).
-     - ``abutment`` of signoff/core.toml: it_inv_1, it_tap and it_fill in every pair and flip, 21 junctions clean
+     - ``abutment`` of signoff/core.toml: all five core cells in every pair and flip, 55 junctions in 12 rows clean
      - in CI
    * - 6
      - Views written straight into lef/ are overwritten before the comparison, so a stale committed view passes.
      - major
      - Views go to build/ first and ``make views`` copies them. ``[[rebuilt]]`` compares lef/ with build/lef.
-     - ``rebuilt``, and the fault tests/faults/inv_pin_moved.patch that moves the Y pin of it_inv_1 in the generator and must fail ``rebuilt``
+     - ``rebuilt`` over the LEF of all five core cells, and the fault tests/faults/inv_pin_moved.patch that moves the Y pin of it_inv_1 in the generator and must fail ``rebuilt``
      - in CI
    * - 7
      - A 16-stage it_fa21 carry settles 8.9 ns after carry in at slow, against 1.2 to 1.6 ns from Liberty, so a Liberty-timed capture reads wrong sums.
@@ -68,4 +68,6 @@ The first round of review read the specification and the plan and worked concret
      - pending row ``spec:proof:adder16_workload``, and the slice deck benches/adder16_slice.sp
      - not built yet (stage 8)
 
-The reviewers also suspected that Magic's generator defaults (Via1, Metal2 and D, S, G text on every terminal) would disturb LVS and routing. The generator turns them off, and the ``lvs`` item of it_inv_1 runs on the result in CI.
+The reviewers also suspected that Magic's generator defaults (Via1, Metal2 and D, S, G text on every terminal) would disturb LVS and routing. The generator turns them off, and the ``lvs`` items of it_inv_1, it_xx11 and it_fa21 run on the result in CI.
+
+They left open whether it_fa21 closes its wiring on Metal1 alone. No column order we worked through closes it at the planned width: the eleven-transistor module puts gates of B on both sides of the A node, and the NMOS and PMOS diffusions of X and XN come out in opposite orders, so one net of each crossing pair leaves the Metal1 and poly layers. it_xx11 and it_fa21 carry four short Metal2 straps each, listed in the cell notes (Layout) and covered by OBS in their LEF. The ``lvs`` items of both cells and the fault tests/faults/xx11_xnor_cut.patch, which leaves out the XN strap and must fail ``lvs``, run in CI. Whether the straps cost routability is found by the core block (stage 4).

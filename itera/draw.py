@@ -18,9 +18,11 @@ class Placed:
         self.activ = region["Activ"].bbox().to_dtype(DBU)
         self.gates = sorted((shape.bbox().to_dtype(DBU) for shape in region["GatPoly"].each()), key=lambda box: box.left)
         self.pads = sorted((shape.bbox().to_dtype(DBU) for shape in region["Metal1"].each()), key=lambda box: box.left)
-        if len(self.gates) != device.nf or len(self.pads) != device.nf + 1:
+        expected = device.nf + 1 - (device.bare in ("left", "right")) - 2 * (device.bare == "both")
+        if len(self.gates) != device.nf or len(self.pads) != expected:
             raise IteraError(f"{device.name}: the generator drew {len(self.gates)} gates and {len(self.pads)} pads "
                              f"for {device.nf} fingers")
+        self.x = {"left": self.activ.left, "right": self.activ.right}
 
 
 class Canvas:
@@ -34,6 +36,7 @@ class Canvas:
         self.width = t.width(sites)
         self.layers = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
         self.nets = {}
+        self.pins = {}
 
     # SHAPES
     def box(self, layer, x1, y1, x2, y2, net=None):
@@ -45,6 +48,28 @@ class Canvas:
 
     def metal(self, net, x1, y1, x2, y2):
         return self.box("Metal1", x1, y1, x2, y2, net)
+
+    def metal2(self, net, x1, y1, x2, y2):
+        return self.box("Metal2", x1, y1, x2, y2, net)
+
+    def via1(self, net, x, y, vertical=False, strap_vertical=True):
+        """Via1 with its Metal1 landing (endcaps along x, or along y when vertical) and its Metal2
+        landing (endcaps along the strap it ends)."""
+        half = RULES["V1.a"] / 2
+        self.box("Via1", x - half, y - half, x + half, y + half)
+        for layer, (wide, narrow), along_y in (
+                ("Metal1", (RULES["V1.c1"], RULES["V1.c"]), vertical),
+                ("Metal2", (RULES["M2.c1"], RULES["M2.c"]), strap_vertical)):
+            dx, dy = (half + narrow, half + wide) if along_y else (half + wide, half + narrow)
+            self.box(layer, x - dx, y - dy, x + dx, y + dy, net)
+
+    def gate_contact(self, net, x, y, vertical=False):
+        """Poly landing, Cont and a Metal1 landing whose endcaps run along x, or along y when vertical."""
+        self.poly_contact(x, y)
+        half = RULES["Cnt.a"] / 2
+        wide = half + RULES["M1.c1"]
+        dx, dy = (half, wide) if vertical else (wide, half)
+        self.metal(net, x - dx, y - dy, x + dx, y + dy)
 
     def contact(self, x, y):
         half = RULES["Cnt.a"] / 2
@@ -58,7 +83,8 @@ class Canvas:
 
     def pin(self, net, x1, y1, x2, y2, label=True):
         """Metal1 with pin purpose, and a label on the first piece; pin shapes become the LEF pin."""
-        self.metal(net, x1, y1, x2, y2)
+        shape = self.metal(net, x1, y1, x2, y2)
+        self.pins.setdefault(net, db.Region()).insert(shape)
         self.box("Metal1.pin", x1, y1, x2, y2)
         if not label:
             return
@@ -91,6 +117,15 @@ class Canvas:
             raise IteraError(f"{path} holds no transistor")
         centre = region["Activ"].bbox().center()
         move = db.Trans(nm(device.x) - centre.x, nm(device.y) - centre.y)
+        gate = region["GatPoly"].bbox()
+        for side in ("left", "right"):
+            if device.bare in (side, "both"):
+                outline = region["Activ"].bbox()
+                cut = db.Box(outline.left, outline.bottom, gate.left, outline.top) if side == "left" else \
+                    db.Box(gate.right, outline.bottom, outline.right, outline.top)
+                for key in ("Cont", "Metal1"):
+                    if key in region:
+                        region[key] = region[key] - db.Region(cut.enlarged(1, 1))
         placed = Placed(device, {key: shapes.transformed(move) for key, shapes in region.items()})
         band = (t.NMOS_BOTTOM, t.NMOS_TOP) if device.kind == "nmos" else (t.PMOS_BOTTOM, t.PMOS_TOP)
         activ = placed.activ
@@ -124,13 +159,18 @@ class Canvas:
 
     # PIN ACCESS
     def access_points(self, net):
-        """Metal2 track crossings on free Metal1 tracks where a Via1 landing fits inside the net's Metal1."""
-        shapes = self.nets.get(net, db.Region()).merged()
+        """Metal2 track crossings on free Metal1 tracks where a Via1 landing fits inside the pin's shapes
+        and the router's Metal2 landing keeps M2.b from the cell's own Metal2."""
+        shapes = self.pins.get(net, db.Region()).merged()
+        own = db.Region(self.cell.begin_shapes_rec(self.layers["Metal2"])).merged()
         points = []
         for kx in range(round(self.width / t.M2_PITCH)):
             x = t.m2_track(kx)
             for ky in range(1, t.M1_TRACKS - 1):
                 y = t.m1_track(ky)
+                dx, dy = (size / 2 + RULES["M2.b"] - DBU for size in t.VIA1_METAL2)
+                if not (own & db.Region(db.Box(nm(x - dx), nm(y - dy), nm(x + dx), nm(y + dy)))).is_empty():
+                    continue
                 for dx, dy in t.VIA1_LANDINGS:
                     landing = db.Region(db.Box(nm(x - dx / 2), nm(y - dy / 2), nm(x + dx / 2), nm(y + dy / 2)))
                     if (landing - shapes).is_empty():
@@ -147,6 +187,12 @@ class Canvas:
 
     # OUTPUT
     def write(self, path):
+        for key, index in self.layers.items():
+            if not key.endswith(".text"):
+                shapes = self.cell.shapes(index)
+                merged = db.Region(shapes).merged()
+                shapes.clear()
+                shapes.insert(merged)
         save(self.layout, path)
 
 

@@ -42,6 +42,7 @@ SIDE_MARGIN = RULES["pSD.c"]          # device Activ from a cell side, for a nei
 PIN_WIDTH = 0.22                      # takes a Via1 landing (0.21 um) on a vertical strip
 MIN_ACCESS_POINTS = 2
 VIA1_LANDINGS = ((0.29, 0.21), (0.21, 0.29))   # Metal1 of Via1_XX and Via1_YX in the kit's technology LEF
+VIA1_METAL2 = (0.20, 0.29)                     # Metal2 of Via1_XY, the landing of a vertical Metal2 wire
 
 
 def m1_track(k):

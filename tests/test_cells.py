@@ -7,12 +7,13 @@ from itera import IteraError, cells
 from itera.cells import Cell, Device, Port
 
 SUPPLIES = (Port("VDD", "power"), Port("VSS", "ground"))
-NMOS = Device("MN1", "nmos", w=0.74, x=0.72, y=1.63)
+NMOS = Device("MN1", "nmos", w=0.74, x=0.72, y=1.63, left="VSS", gate="A", right="Y")
+PMOS = Device("MP1", "pmos", w=1.3, x=0.72, y=3.27, left="VDD", gate="A", right="Y")
 
 
 def make(**changes):
-    fields = {"name": "it_test", "sites": 3, "ports": (Port("A", "input"), *SUPPLIES), "devices": (NMOS,),
-              "draw": lambda canvas, placed: None} | changes
+    fields = {"name": "it_test", "sites": 3, "ports": (Port("A", "input"), Port("Y", "output"), *SUPPLIES),
+              "devices": (NMOS, PMOS), "draw": lambda canvas, placed: None} | changes
     return Cell(**fields)
 
 
@@ -37,6 +38,8 @@ def test_garbled_fields_fail():
     fails("not nmos or pmos", devices=(dataclasses.replace(NMOS, kind="nfet"),))
     fails("uses 0.13 um", devices=(dataclasses.replace(NMOS, l=0.15),))
     fails("listed twice", devices=(NMOS, NMOS))
+    fails("not a net name", devices=(dataclasses.replace(NMOS, gate=""), PMOS))
+    fails("not one of left, right, both", devices=(dataclasses.replace(NMOS, bare="top"), PMOS))
     fails("sites must be", sites=0)
     fails("not it_", name="inv_1")
     fails("no VSS port", ports=(Port("A", "input"), Port("VDD", "power")))
@@ -44,11 +47,27 @@ def test_garbled_fields_fail():
     fails("draw is not a function", draw=None)
 
 
-def test_unknown_and_undrawn_cells():
+def test_unconnected_port_fails():
+    fails("port B is unconnected", ports=(Port("A", "input"), Port("B", "input"), Port("Y", "output"), *SUPPLIES))
+
+
+def test_net_with_one_terminal_fails_and_with_two_passes():
+    lone = dataclasses.replace(PMOS, right="Z")
+    fails("net Z has one terminal", devices=(NMOS, lone))
+    make(devices=(dataclasses.replace(NMOS, right="Z"), lone), ports=(Port("A", "input"), *SUPPLIES))
+
+
+def test_a_port_counts_as_a_terminal():
+    make(devices=(NMOS, dataclasses.replace(PMOS, right="W")), ports=(Port("A", "input"), Port("Y", "output"),
+                                                                       Port("W", "output"), *SUPPLIES))
+
+
+def test_unknown_and_undrawn_cells(monkeypatch):
     with pytest.raises(IteraError, match="unknown cell 'it_nand9'"):
         cells.load("it_nand9")
-    with pytest.raises(IteraError, match="it_xx11 has no generator yet"):
-        cells.load("it_xx11")
+    monkeypatch.setitem(cells.BATCHES, "arith", ["it_cmp42"])
+    with pytest.raises(IteraError, match="it_cmp42 has no generator yet"):
+        cells.load("it_cmp42")
     with pytest.raises(IteraError, match="unknown batch"):
         cells.batch("nobatch")
 

@@ -15,8 +15,15 @@ def test_unknown_cell_fails_and_keeps_the_build(built):
     assert snapshot(built) == before
 
 
-def test_cell_without_generator_fails(built):
-    refused(itera(["cells", "--only", "it_fa21"], built), "it_fa21 has no generator yet")
+def test_cell_without_generator_fails(built, tmp_path):
+    before = snapshot(built)
+    package = copy_package(tmp_path / "undrawn")
+    module = package / "itera" / "cells" / "__init__.py"
+    text = module.read_text()
+    assert '"it_fa21": "adder", ' not in text and '"it_fa21": "adder"' in text
+    module.write_text(text.replace(', "it_fa21": "adder"', ""))
+    refused(itera(["cells", "--only", "it_fa21"], built, package=package), "it_fa21 has no generator yet")
+    assert snapshot(built) == before
 
 
 def test_pdk_root_unset_or_wrong_fails(built):

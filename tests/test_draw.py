@@ -84,3 +84,47 @@ def test_finger_count_must_match(tmp_path):
     path = fake_device(tmp_path / "device.gds")
     with pytest.raises(IteraError, match="1 gates and 2 pads for 2 fingers"):
         Canvas("it_test", 3).place(Device("MN1", "nmos", w=0.74, x=0.72, y=1.63, nf=2), path)
+
+
+def test_bare_sides_drop_their_pads(tmp_path):
+    path = fake_device(tmp_path / "device.gds")
+    for bare, centres in (("left", [0.975]), ("right", [0.465])):
+        placed = Canvas("it_test", 3).place(Device("MN1", "nmos", w=0.74, x=0.72, y=1.63, bare=bare), path)
+        assert [round(pad.center().x, 3) for pad in placed.pads] == centres
+    placed = Canvas("it_test", 3).place(Device("MN1", "nmos", w=0.74, x=0.72, y=1.63, bare="both"), path)
+    assert placed.pads == [] and placed.activ.width() == pytest.approx(0.81)
+
+
+def test_via_landings_follow_the_enclosure_rules():
+    canvas = Canvas("it_test", 3)
+    canvas.via1("A", 1.0, 2.0)
+    canvas.via1("B", 2.0, 2.0, vertical=True, strap_vertical=False)
+    for net, size in (("A", (0.29, 0.21)), ("B", (0.21, 0.29))):
+        box = canvas.nets[net].bbox().to_dtype(0.001)
+        assert (round(box.width(), 3), round(box.height(), 3)) == size
+    m2 = sorted((shape.bbox().to_dtype(0.001) for shape in canvas.cell.shapes(canvas.layers["Metal2"]).each()),
+                key=lambda box: box.left)
+    assert [(round(box.width(), 3), round(box.height(), 3)) for box in m2] == [(0.2, 0.29), (0.29, 0.2)]
+
+
+def test_written_layers_are_merged(tmp_path):
+    canvas = Canvas("it_test", 3)
+    canvas.metal("A", 0.2, 1.0, 0.5, 1.2)
+    canvas.metal("A", 0.4, 1.0, 0.8, 1.2)
+    canvas.write(tmp_path / "merged.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "merged.gds"))
+    shapes = list(layout.top_cell().shapes(layout.find_layer(8, 0)).each())
+    assert len(shapes) == 1 and shapes[0].bbox() == db.Box(200, 1000, 800, 1200)
+
+
+def test_access_under_own_metal2_does_not_count():
+    canvas = Canvas("it_test", 1)
+    canvas.pin("Y", 0.13, t.m1_track(1) - 0.145, 0.35, t.m1_track(3) + 0.145)
+    # Metal2 exactly M2.b above the landing of track 3 leaves all three points
+    edge = t.m1_track(3) + t.VIA1_METAL2[1] / 2 + 0.21
+    canvas.metal2("n1", 0.14, edge, 0.34, edge + 0.5)
+    assert len(canvas.access_points("Y")) == 3
+    # 5 nm nearer, the point on track 3 is lost
+    canvas.metal2("n1", 0.14, edge - 0.005, 0.34, edge + 0.5)
+    assert canvas.access_points("Y") == [(0.24, t.m1_track(1)), (0.24, t.m1_track(2))]

@@ -2,14 +2,15 @@ import klayout.db as db
 import pytest
 
 from itera import IteraError, lef
-from itera.cells import Cell, Port
+from itera.cells import Cell, Device, Port
 from itera.draw import Canvas
 
 PORTS = (Port("A", "input"), Port("VDD", "power"), Port("VSS", "ground"))
+DEVICES = (Device("MN1", "nmos", w=0.74, x=0.72, y=1.63, left="VSS", gate="A", right="VSS"),)
 
 
-def cell(ports=PORTS):
-    return Cell(name="it_test", sites=2, ports=ports, devices=(), draw=lambda canvas, placed: None)
+def cell(ports=PORTS, name="it_test"):
+    return Cell(name=name, sites=2, ports=ports, devices=DEVICES, draw=lambda canvas, placed: None)
 
 
 def written(tmp_path, draw):
@@ -51,7 +52,7 @@ def test_label_off_the_pin_shape_fails(tmp_path):
 def test_wrong_cell_and_no_outline_fail(tmp_path):
     path = written(tmp_path, lambda canvas: canvas.pin("A", 0.13, 1.0, 0.35, 2.0))
     with pytest.raises(IteraError, match="holds no cell it_other"):
-        lef.cell_lef(path, Cell(name="it_other", sites=2, ports=PORTS, devices=(), draw=lambda c, p: None))
+        lef.cell_lef(path, cell(name="it_other"))
     layout = db.Layout()
     layout.create_cell("it_test")
     bare = tmp_path / "bare.gds"

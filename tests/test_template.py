@@ -58,7 +58,18 @@ def test_layers_match_the_kit():
         assert found[name] == f"{number}/{datatype}", key
 
 
+def deck_value(name):
+    """A rule's value from the deck's JSON (Metal2 to Metal5 share the Mn keys), else from its output text."""
+    folder = KIT / "drc" / "rule_decks"
+    table = json.loads((folder / "sg13g2_tech_default.json").read_text())["drc_rules"]
+    key = re.sub(r"^M[2-5]\.", "Mn.", name).replace(".", "_")
+    if key in table:
+        return table[key]
+    found = re.search(rf'output\("{re.escape(name)}", "[^"]*= ([0-9.]+)"\)', (folder / "sg13g2_maximal.drc").read_text())
+    assert found, f"{name} is neither in the deck's JSON nor in its output lines"
+    return float(found.group(1))
+
+
 def test_rules_match_the_deck():
-    deck = json.loads((KIT / "drc" / "rule_decks" / "sg13g2_tech_default.json").read_text())["drc_rules"]
     for name, value in RULES.items():
-        assert deck[name.replace(".", "_")] == pytest.approx(value), name
+        assert deck_value(name) == pytest.approx(value), name

@@ -6,6 +6,8 @@ from .. import IteraError
 from ..kit import LV_LENGTH, LV_MIN_WIDTH
 
 DIRECTIONS = {"input", "output", "inout", "power", "ground"}
+SUPPLIES = ("VDD", "VSS")
+SIDES = ("", "left", "right", "both")
 
 
 @dataclass(frozen=True)
@@ -17,6 +19,10 @@ class Device:
     y: float
     nf: int = 1
     l: float = LV_LENGTH
+    left: str = ""      # nets of the left diffusion, the gate and the right diffusion
+    gate: str = ""
+    right: str = ""
+    bare: str = ""      # side drawn without Cont: a series node, or one the neighbour contacts
 
 
 @dataclass(frozen=True)
@@ -75,12 +81,32 @@ def check(cell):
             fail(cell, f"device {device.name} is {device.w} um wide, under the kit's {LV_MIN_WIDTH} um")
         if abs(device.l - LV_LENGTH) > 1e-9:
             fail(cell, f"device {device.name} has l = {device.l} um; the library uses {LV_LENGTH} um")
+        if device.bare not in SIDES:
+            fail(cell, f"device {device.name} has bare = {device.bare!r}, not one of left, right, both")
+    check_nets(cell, names)
     if not callable(cell.draw):
         fail(cell, "draw is not a function")
 
 
+def check_nets(cell, ports):
+    """Every signal port reaches a device and every inner net joins at least two terminals."""
+    terminals = {}
+    for device in cell.devices:
+        for key in ("left", "gate", "right"):
+            net = getattr(device, key)
+            if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", net):
+                fail(cell, f"device {device.name} has {key} = {net!r}, not a net name")
+            terminals[net] = terminals.get(net, 0) + 1
+    for port in ports:
+        if port not in SUPPLIES and port not in terminals:
+            fail(cell, f"port {port} is unconnected")
+    for net, count in sorted(terminals.items()):
+        if net not in ports and count < 2:
+            fail(cell, f"net {net} has one terminal")
+
+
 # BATCHES
-MODULES = {"it_inv_1": "inv", "it_tap": "tie", "it_fill": "tie"}
+MODULES = {"it_inv_1": "inv", "it_tap": "tie", "it_fill": "tie", "it_xx11": "adder", "it_fa21": "adder"}
 BATCHES = {"core": ["it_inv_1", "it_xx11", "it_fa21", "it_tap", "it_fill"]}
 
 

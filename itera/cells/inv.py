@@ -42,8 +42,8 @@ CELLS = {
         sites=3,
         ports=(Port("A", "input"), Port("Y", "output"), Port("VDD", "power"), Port("VSS", "ground")),
         devices=(
-            Device("MN1", "nmos", w=NMOS_W, x=GATE_X, y=t.um(t.NMOS_TOP - NMOS_W / 2)),
-            Device("MP1", "pmos", w=PMOS_W, x=GATE_X, y=t.um(t.PMOS_BOTTOM + PMOS_W / 2)),
+            Device("MN1", "nmos", w=NMOS_W, x=GATE_X, y=t.um(t.NMOS_TOP - NMOS_W / 2), left="VSS", gate="A", right="Y"),
+            Device("MP1", "pmos", w=PMOS_W, x=GATE_X, y=t.um(t.PMOS_BOTTOM + PMOS_W / 2), left="VDD", gate="A", right="Y"),
         ),
         draw=draw,
     ),

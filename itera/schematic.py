@@ -1,0 +1,155 @@
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import IteraError, kit
+
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+# Width parameters of a swept cell, set by the deck with .param and alterparam
+SWEPT = {"nmos": "{nmos_width}", "pmos": "{pmos_width}"}
+
+
+@dataclass(frozen=True)
+class Corner:
+    section: str
+    supply: float
+    temperature: float
+
+
+CORNERS = {
+    "typ": Corner("mos_tt", 1.2, 25),
+    "slow": Corner("mos_ss", 1.08, 125),
+}
+
+SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise IteraError(f"unknown corner '{name}': use one of {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def subcircuit(path, swept=False):
+    """ngspice text of a hand-written CDL file: M devices become X calls of the kit's subcircuits.
+
+    A swept subcircuit takes every width from the deck's nmos_width and pmos_width."""
+    path = Path(path)
+    if not path.is_file():
+        raise IteraError(f"no schematic {path}")
+    name = path.stem
+    lines, header, ended = [], None, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        where = f"{path.name} line {number}"
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if ended:
+            raise IteraError(f"{where} follows .ENDS")
+        card = words[0].upper()
+        if card == ".SUBCKT":
+            if header is not None:
+                raise IteraError(f"{where} opens a second subcircuit")
+            if len(words) < 2 or words[1] != name:
+                raise IteraError(f"{where} does not open subcircuit {name}")
+            header = words
+            lines.append(" ".join(words))
+        elif card == ".ENDS":
+            if header is None:
+                raise IteraError(f"{where} closes a subcircuit that was never opened")
+            ended = True
+            lines.append(".ENDS")
+        elif card.startswith("M"):
+            if header is None or ended:
+                raise IteraError(f"{where} is a device outside the subcircuit")
+            lines.append(device(words, where, swept))
+        else:
+            raise IteraError(f"{where} is not a MOS device, comment or subcircuit card: {line.strip()}")
+    if header is None or not ended:
+        raise IteraError(f"{path.name} holds no complete .SUBCKT {name} ... .ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def device(words, where, swept):
+    if len(words) < 6 or words[5] not in KINDS:
+        raise IteraError(f"{where} is not 'Mname drain gate source bulk sg13_lv_nmos|sg13_lv_pmos w=.. l=..'")
+    params = {}
+    for word in words[6:]:
+        key, sign, value = word.partition("=")
+        if not sign or not key or not value:
+            raise IteraError(f"{where} has a parameter '{word}' that is not key=value")
+        params[key.lower()] = value
+    if "w" not in params or "l" not in params:
+        raise IteraError(f"{where} gives no w or no l")
+    if swept:
+        params["w"] = SWEPT[KINDS[words[5]]]
+    return " ".join(["X" + words[0], *words[1:6], *(f"{key}={value}" for key, value in params.items())])
+
+
+def spiceinit():
+    path = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise IteraError(f"the kit has no ngspice start-up file at {path}")
+    return path
+
+
+def prepare(deck, folder, corner_name, cells, swept=()):
+    """Fill a run folder: the kit's .spiceinit, corner.spice, one CELL.spice a cell, and the deck."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise IteraError(f"no deck {deck}")
+    chosen = corner(corner_name)
+    init = spiceinit()
+    folder = Path(folder)
+    if folder.exists():
+        # Only an earlier run folder is cleared, never a folder given by mistake
+        if any(folder.iterdir()) and not (folder / ".spiceinit").is_file():
+            raise IteraError(f"{folder} holds files but is no run folder; give a new folder under build/")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(init, folder / ".spiceinit")
+    (folder / "corner.spice").write_text(
+        f".lib cornerMOSlv.lib {chosen.section}\n.temp {chosen.temperature:g}\n.param supply={chosen.supply:g}\n")
+    for cell in cells:
+        (folder / f"{cell}.spice").write_text(subcircuit(SCHEMATICS / f"{cell}.cdl", cell in swept))
+    shutil.copy(deck, folder / deck.name)
+    return folder / deck.name
+
+
+def simulate(deck, folder, corner_name, cells, swept=(), ngspice="ngspice"):
+    """Run one ngspice session on one thread in its own folder; returns what it printed."""
+    binary = shutil.which(ngspice)
+    if not binary:
+        raise IteraError(f"'{ngspice}' is not on PATH; the schematic benches need ngspice 45")
+    copied = prepare(deck, folder, corner_name, cells, swept)
+    environment = dict(os.environ) | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1"}
+    log = copied.parent / "ngspice.log"
+    with log.open("w") as out:
+        result = subprocess.run([binary, "-b", copied.name], cwd=copied.parent, env=environment,
+                                stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise IteraError(f"ngspice stopped with code {result.returncode} on {copied}; see {log}")
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m itera.schematic",
+                                     description="write the ngspice subcircuit of a hand-written CDL file")
+    parser.add_argument("cdl", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        sys.stdout.write(subcircuit(args.cdl))
+    except IteraError as error:
+        print(f"itera: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,209 @@
+import re
+
+import pytest
+
+from itera import IteraError, levels, sizing
+
+SUPPLY = 1.2
+PERIOD = 2e-9
+PS = 1e-12
+NAMES = ("A", "B", "CI", "S", "CO")
+TOUR = re.search(r"foreach pattern ((?:[01]{3} ?)+)$", levels.DECK.read_text(), re.M).group(1).split()
+
+
+def outputs(pattern):
+    expected = levels.expectation("it_fa21", pattern)
+    return {name: expected[name] for name in ("S", "CO")}
+
+
+def synthetic(sequence, delay=100 * PS, delays=None, stuck=(), glitch=()):
+    """Waves of an ideal adder: inputs cross half the supply 45 ps into a vector, outputs delay later.
+
+    delays maps a vector to its output delay, stuck lists (vector, output) that keep their old value,
+    glitch lists (vector, output) that dip through half the supply and come back."""
+    points = {name: [(0.0, SUPPLY * int(bit))] for name, bit in zip(("A", "B", "CI"), sequence[0])}
+    points |= {name: [(0.0, SUPPLY * value)] for name, value in outputs(sequence[0]).items()}
+    for vector in range(1, len(sequence)):
+        start = vector * PERIOD
+        trigger = start + 45 * PS
+        for name, old, new in zip(("A", "B", "CI"), sequence[vector - 1], sequence[vector]):
+            if old != new:
+                points[name] += [(start + 20 * PS, SUPPLY * int(old)), (start + 70 * PS, SUPPLY * int(new))]
+        lag = (delays or {}).get(vector, delay)
+        before, after = outputs(sequence[vector - 1]), outputs(sequence[vector])
+        for name in ("S", "CO"):
+            old, new = before[name], after[name]
+            if (vector, name) in stuck:
+                new = old
+            if (vector, name) in glitch:
+                points[name] += [(trigger + lag - 25 * PS, SUPPLY * old), (trigger + lag, SUPPLY * (1 - old)),
+                                 (trigger + lag + 25 * PS, SUPPLY * old)]
+            elif old != new:
+                points[name] += [(trigger + lag - 25 * PS, SUPPLY * old), (trigger + lag + 25 * PS, SUPPLY * new)]
+    end = len(sequence) * PERIOD
+    grid = sorted({0.0, end} | {moment for track in points.values() for moment, _ in track})
+    signals = {name: [between(points[name], moment) for moment in grid] for name in NAMES}
+    return sizing.Waves(grid, signals)
+
+
+def between(track, moment):
+    for (t0, v0), (t1, v1) in zip(track, track[1:]):
+        if t0 <= moment <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+    return track[-1][1]
+
+
+def write(waves, path):
+    lines = [" time " + " ".join(f"v({name.lower()})" for name in NAMES)]
+    for index, moment in enumerate(waves.time):
+        lines.append(" " + " ".join(f"{value:.9e}" for value in [moment, *(waves.signals[n][index] for n in NAMES)]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# DELAYS
+
+def test_the_delay_is_read_from_the_first_input_to_the_output():
+    found = sizing.delays(synthetic(["000", "001", "011"], delays={1: 80 * PS, 2: 130 * PS}), PERIOD, 3, SUPPLY)
+    summary = sorted((d.start, d.end, d.output, d.edge, round(d.delay / PS, 3)) for d in found)
+    assert summary == [("000", "001", "S", "rise", 80.0), ("001", "011", "CO", "rise", 130.0),
+                       ("001", "011", "S", "fall", 130.0)]
+
+
+@pytest.mark.parametrize("first, second", [(90, 150), (150, 90)])
+def test_the_worst_delay_is_picked_in_either_order(first, second):
+    waves = synthetic(["000", "001", "000"], delays={1: first * PS, 2: second * PS})
+    slowest = sizing.worst(sizing.delays(waves, PERIOD, 3, SUPPLY))
+    assert round(slowest.delay / PS, 3) == 150
+    assert (slowest.start, slowest.end) == (("000", "001") if first > second else ("001", "000"))
+    assert slowest.edge == ("rise" if first > second else "fall")
+
+
+def test_a_glitch_counts_until_it_has_settled():
+    waves = synthetic(["000", "001", "011"], delay=60 * PS, glitch=[(1, "CO")])
+    found = sizing.delays(waves, PERIOD, 3, SUPPLY)
+    assert [round(d.delay / PS, 3) for d in found if d.output == "CO" and d.end == "001"] == [72.5]
+
+
+def test_an_output_that_does_not_switch_fails():
+    with pytest.raises(IteraError, match="output S should change from 000 to 001 but never passes 0.6 V"):
+        sizing.delays(synthetic(["000", "001"], stuck=[(1, "S")]), PERIOD, 2, SUPPLY)
+
+
+def test_a_repeated_vector_fails():
+    with pytest.raises(IteraError, match="vector 1 repeats pattern 001"):
+        sizing.delays(synthetic(["001", "001", "011"]), PERIOD, 3, SUPPLY)
+
+
+def test_no_delays_fail():
+    with pytest.raises(IteraError, match="no delays"):
+        sizing.worst([])
+
+
+# ENERGY
+
+def test_energy_per_add_by_hand():
+    # (0.2 + 0.7 - 0.1) pC at 1.2 V over 56 transitions
+    assert sizing.energy(0.2e-12, 0.7e-12, 0.1e-12, 1.2, 57) == pytest.approx(17.142857e-15)
+
+
+def test_energy_refuses_no_charge_or_no_transition():
+    with pytest.raises(IteraError, match="not a charge drawn"):
+        sizing.energy(0.0, 0.1e-12, 0.1e-12, 1.2, 57)
+    with pytest.raises(IteraError, match="hold no transition"):
+        sizing.energy(0.2e-12, 0.7e-12, 0.1e-12, 1.2, 1)
+
+
+# WHOLE SEQUENCE
+
+LOG = ("sizing nmos=4.2E-07 pmos=6.4E-07 supply=1.2 period=2e-9 vectors=57 adder=2E-13 drivers=7E-13 "
+       "reference=1E-13 waves=waves_2\n")
+
+
+def test_the_whole_sequence_gives_energy_delay_and_levels(tmp_path):
+    write(synthetic(TOUR, delays={53: 140 * PS}), tmp_path / "waves_2")
+    [result] = sizing.analyse("Note: noise\n" + LOG, tmp_path, SUPPLY, "log")
+    assert (result.nmos, result.pmos) == (0.42e-6, 0.64e-6)
+    assert result.energy == pytest.approx(0.8e-12 * 1.2 / 56)
+    assert round(result.worst.delay / PS, 3) == 140 and (result.worst.start, result.worst.end) == ("101", "111")
+    assert len(result.levels) == 8 * 5 and all(level.ok for level in result.levels)
+
+
+def test_a_lost_level_in_the_sequence_is_reported(tmp_path):
+    waves = synthetic(TOUR)
+    index = waves.time.index(max(moment for moment in waves.time if moment <= 20 * PERIOD))
+    waves.signals["S"][index:] = [min(value, 0.9) for value in waves.signals["S"][index:]]
+    write(waves, tmp_path / "waves_2")
+    [result] = sizing.analyse(LOG, tmp_path, SUPPLY, "log")
+    assert {(level.pattern, level.signal) for level in result.levels if not level.ok} == {
+        ("001", "S"), ("010", "S"), ("100", "S"), ("111", "S")}
+
+
+def test_a_short_sequence_fails(tmp_path):
+    write(synthetic(TOUR[:-1]), tmp_path / "waves_2")
+    with pytest.raises(IteraError, match=r"simulated"):
+        sizing.analyse(LOG, tmp_path, SUPPLY, "log")
+    with pytest.raises(IteraError, match="lacks the transition 111 to 000"):
+        sizing.analyse(LOG.replace("vectors=57", "vectors=56"), tmp_path, SUPPLY, "log")
+
+
+# MISSING AND GARBLED INPUT
+
+def test_garbled_sizing_lines_fail(tmp_path):
+    with pytest.raises(IteraError, match="log has no sizing line"):
+        sizing.analyse("sizin nmos=1\n", tmp_path, SUPPLY, "log")
+    with pytest.raises(IteraError, match="log line 1: no reference="):
+        sizing.analyse(LOG.replace(" reference=1E-13", ""), tmp_path, SUPPLY, "log")
+    with pytest.raises(IteraError, match="log line 1, adder: '2E-1.3' is not a number"):
+        sizing.analyse(LOG.replace("adder=2E-13", "adder=2E-1.3"), tmp_path, SUPPLY, "log")
+    with pytest.raises(IteraError, match="vectors is not a whole number"):
+        sizing.analyse(LOG.replace("vectors=57", "vectors=56.5"), tmp_path, SUPPLY, "log")
+    with pytest.raises(IteraError, match="ran at 1.2 V, not at 1.08 V"):
+        sizing.analyse(LOG, tmp_path, 1.08, "log")
+    with pytest.raises(IteraError, match="no waveform file"):
+        sizing.analyse(LOG, tmp_path, SUPPLY, "log")
+
+
+def test_garbled_waveform_files_fail(tmp_path):
+    good = write(synthetic(["000", "001"]), tmp_path / "good")
+    waves = sizing.read_waves(good, NAMES)
+    assert waves.signals["S"][-1] == pytest.approx(SUPPLY) and waves.time[-1] == pytest.approx(2 * PERIOD)
+    lines = good.read_text().splitlines()
+    cases = {
+        "empty": ("", "is empty"),
+        "header": ("\n".join(lines[1:]), "does not begin with a time column"),
+        "column": ("\n".join([lines[0].replace("v(co)", "v(cout)"), *lines[1:]]), r"has no column v\(co\)"),
+        "short": ("\n".join([*lines[:3], lines[3].rsplit(" ", 1)[0], *lines[4:]]), "line 4 has 5 columns, not 6"),
+        "word": ("\n".join([*lines[:3], lines[3].replace("e", "x", 1), *lines[4:]]), "line 4 holds a word"),
+        "backwards": ("\n".join([lines[0], lines[2], lines[1], *lines[3:]]), "line 3 goes back in time"),
+        "single": ("\n".join(lines[:2]), "fewer than two time points"),
+    }
+    for name, (text, match) in cases.items():
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(IteraError, match=match) as error:
+            sizing.read_waves(path, NAMES)
+        assert "\n" not in str(error.value)
+
+
+CHAIN = ("chain nmos=3E-07 pmos=4.5E-07 stages=8 supply=1.2 rise=1.098E-09 fall=8.925E-10 adder=-5.358E-14\n"
+         "chain nmos=4.2E-07 pmos=6.4E-07 stages=8 supply=1.2 rise=1.093E-09 fall=9.007E-10 adder=-6.829E-14\n")
+
+
+def test_chain_rows_are_read():
+    rows = sizing.chain_lines("ngspice noise\n" + CHAIN, "chain.log")
+    assert [round(row["rise"] * 1e12, 1) for row in rows] == [1098.0, 1093.0]
+    assert "   0.30    0.45      8   1098.0    892.5      53.6" in sizing.chain_table(rows)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "has no chain line"),
+    (CHAIN.replace(" fall=8.925E-10", ""), "line 1: no fall="),
+    (CHAIN.replace("rise=1.098E-09", "rise=failed"), "line 1, rise"),
+    (CHAIN.replace("rise=1.098E-09", "rise=-1e-12"), "did not ripple"),
+    (CHAIN.replace("adder=-5.358E-14", "adder=1e-15"), "not a charge drawn"),
+])
+def test_garbled_chain_output_fails(text, words):
+    with pytest.raises(IteraError, match=words) as error:
+        sizing.chain_lines(text, "chain.log")
+    assert "\n" not in str(error.value)

@@ -47,5 +47,5 @@ It runs pytest, builds the core batch and runs `signoff run signoff/core.toml` w
 | lef/, verilog/ | Committed views |
 | benches/ | ngspice decks used for sizing |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
-| doc/ | Row template, design review |
+| doc/ | Row template, cell notes, design review |
 | tests/ | pytest, test inputs (cases), fault patches (faults) |

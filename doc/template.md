@@ -38,7 +38,7 @@ Any source or drain is therefore within 1.9 um of its tie, far inside LU.a and L
 
 ## Pins
 
-Pins are on Metal1 only, drawn with the pin purpose (8/2) and labelled with Metal1 text (8/25). The generator refuses a cell unless each signal pin holds at least two access points. An access point is a crossing of a Metal2 track with one of the Metal1 tracks 1 to 9 where a Via1 landing of the kit's technology LEF (0.29 x 0.21 um or 0.21 x 0.29 um) fits inside the pin's Metal1. Vertical pin strips are 0.22 um wide so that the 0.21 um landing fits with 5 nm to spare.
+Pins are on Metal1 only, drawn with the pin purpose (8/2) and labelled with Metal1 text (8/25). The generator refuses a cell unless each signal pin holds at least two access points. An access point is a crossing of a Metal2 track with one of the Metal1 tracks 1 to 9 where a Via1 landing of the kit's technology LEF (0.29 x 0.21 um or 0.21 x 0.29 um) fits inside the pin's Metal1. The router's Metal2 landing there (0.20 x 0.29 um, as in Via1_XY) must also keep M2.b from the cell's own Metal2, which the LEF marks as OBS. Vertical pin strips are 0.22 um wide so that the 0.21 um landing fits with 5 nm to spare.
 
 The LEF is written from the GDS: SIZE from prBoundary, each pin from its pin shapes, and every other Metal1 shape as OBS. Supply pins are the rails. The straps from sources to rails are OBS.
 
@@ -62,5 +62,7 @@ it_inv_1 uses 0.74 um and 1.30 um. The same deck at mos_ss, 1.08 V and 125 C giv
 | it_inv_1 | 3 | 6.65 | NMOS 0.74, PMOS 1.30 |
 | it_tap | 2 | 4.44 | none |
 | it_fill | 1 | 2.22 | none |
+| it_xx11 | 9 | 19.96 | 5 NMOS 0.30, 6 PMOS 0.45 |
+| it_fa21 | 14 | 31.05 | 10 NMOS 0.30, 11 PMOS 0.45 |
 
-The areas are the `area_um2` figures of `signoff run signoff/core.toml`. For comparison, sg13g2_inv_1 is 1.44 x 3.78 um (5.44 um2) on the kit's shorter row.
+The areas are the `area_um2` figures of `signoff run signoff/core.toml`. For comparison, sg13g2_inv_1 is 1.44 x 3.78 um (5.44 um2) on the kit's shorter row. The cell notes give the circuits, sizes and channel plan of it_xx11 and it_fa21.
