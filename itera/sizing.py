@@ -175,22 +175,30 @@ def energy(adder, drivers, reference, supply, vectors):
 SIZING_FIELDS = ("nmos", "pmos", "supply", "period", "vectors", "adder", "drivers", "reference", "waves")
 
 
-def sizing_lines(text, source):
+def printed_rows(text, source, tag, keys, words=()):
+    """The bench's lines that begin with tag, as dicts: every key a number, those in words kept as text."""
     found = []
     for line_number, line in enumerate(text.splitlines(), 1):
-        if line.split()[:1] != ["sizing"]:
+        if line.split()[:1] != [tag]:
             continue
         where = f"{source} line {line_number}"
         values = levels.fields(line, where)
-        missing = [key for key in SIZING_FIELDS if key not in values]
+        missing = [key for key in keys if key not in values]
         if missing:
             raise IteraError(f"{where}: no {missing[0]}=")
-        row = {key: levels.number(values[key], f"{where}, {key}") for key in SIZING_FIELDS if key != "waves"}
+        row = {key: values[key] if key in words else levels.number(values[key], f"{where}, {key}") for key in keys}
+        found.append((where, row))
+    if not found:
+        raise IteraError(f"{source} has no {tag} line")
+    return found
+
+
+def sizing_lines(text, source):
+    found = []
+    for where, row in printed_rows(text, source, "sizing", SIZING_FIELDS, words=("waves",)):
         if row["vectors"] != int(row["vectors"]):
             raise IteraError(f"{where}: vectors is not a whole number")
-        found.append(row | {"vectors": int(row["vectors"]), "waves": values["waves"]})
-    if not found:
-        raise IteraError(f"{source} has no sizing line")
+        found.append(row | {"vectors": int(row["vectors"])})
     return found
 
 
@@ -237,25 +245,15 @@ CHAIN_FIELDS = ("nmos", "pmos", "stages", "supply", "rise", "fall", "adder")
 
 
 def chain_lines(text, source):
-    """Rows of the carry chain bench; a missing, unparsed or negative delay is an error."""
+    """Rows of the carry chain bench; a negative delay or a charge given back is an error."""
     found = []
-    for line_number, line in enumerate(text.splitlines(), 1):
-        if line.split()[:1] != ["chain"]:
-            continue
-        where = f"{source} line {line_number}"
-        values = levels.fields(line, where)
-        missing = [key for key in CHAIN_FIELDS if key not in values]
-        if missing:
-            raise IteraError(f"{where}: no {missing[0]}=")
-        row = {key: levels.number(values[key], f"{where}, {key}") for key in CHAIN_FIELDS}
+    for where, row in printed_rows(text, source, "chain", CHAIN_FIELDS):
         for key in ("rise", "fall"):
             if row[key] <= 0:
                 raise IteraError(f"{where}: the carry {key} took {row[key]:g} s, so the chain did not ripple")
         if row["adder"] >= 0:
             raise IteraError(f"{where}: the adders drew {-row['adder']:g} C, which is not a charge drawn")
         found.append(row)
-    if not found:
-        raise IteraError(f"{source} has no chain line")
     return found
 
 
