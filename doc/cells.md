@@ -67,7 +67,7 @@ Both cells are drawn by itera/cells/adder.py on the row template, and it_fa21 re
 
 The NMOS row spans y = 1.125 to 1.425 and the PMOS row 2.900 to 3.350. The two upper levels are Metal1 tracks 8 and 9, so the pins of it_xx11 on them have access points without widening the trunks. The outer levels are spaced for a Via1 landing, which is 0.05 um taller than a trunk. Columns are 0.51 um apart where a contacted node lies between two gates (Gat.a, twice Cnt.f and Cnt.a) and 0.31 um apart across the bare node between MP5 and MP6. The NMOS X node lies under MP6 with no NMOS gate there.
 
-Metal1 and poly do not close the module at this width, and both cells carry Metal2, covered by OBS in their LEF.
+None of the column orders we worked through closes the module on Metal1 and poly at this width, so both cells carry four Metal2 straps, covered by OBS in their LEF.
 
 | Strap | Cell | Why |
 |---|---|---|
