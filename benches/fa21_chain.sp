@@ -2,7 +2,7 @@
 .include corner.spice
 .include it_inv_1.spice
 .include it_fa21.spice
-.param nmos_width=0.42u pmos_width=0.64u
+.param nmos_width=0.30u pmos_width=0.45u
 
 * SUPPLIES
 vdd vdd 0 {supply}
@@ -11,7 +11,7 @@ vsupply supply_level 0 {supply}
 
 * CHAIN
 * A = 1 and B = 0 in every stage, so each CO follows its CI through the carry multiplexer.
-* The first CI comes from an it_inv_1, and every sum and the last carry carry 2 fF.
+* The first CI comes from an it_inv_1, and each sum and the last carry have 2 fF.
 va one 0 {supply}
 vb zero 0 0
 vin logic 0 pwl(0 {supply} 1n {supply} 1.05n 0 6n 0 6.05n {supply})

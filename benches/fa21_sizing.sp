@@ -2,7 +2,7 @@
 .include corner.spice
 .include it_inv_1.spice
 .include it_fa21.spice
-.param nmos_width=0.42u pmos_width=0.64u
+.param nmos_width=0.30u pmos_width=0.45u
 
 * SUPPLIES
 * The transmission gates pass charge between the adder's inputs and outputs, so the drivers

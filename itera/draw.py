@@ -22,7 +22,6 @@ class Placed:
         if len(self.gates) != device.nf or len(self.pads) != expected:
             raise IteraError(f"{device.name}: the generator drew {len(self.gates)} gates and {len(self.pads)} pads "
                              f"for {device.nf} fingers")
-        self.x = {"left": self.activ.left, "right": self.activ.right}
 
 
 class Canvas:
@@ -163,13 +162,14 @@ class Canvas:
         and the router's Metal2 landing keeps M2.b from the cell's own Metal2."""
         shapes = self.pins.get(net, db.Region()).merged()
         own = db.Region(self.cell.begin_shapes_rec(self.layers["Metal2"])).merged()
+        reach_x, reach_y = (size / 2 + RULES["M2.b"] - DBU for size in t.VIA1_METAL2)
         points = []
         for kx in range(round(self.width / t.M2_PITCH)):
             x = t.m2_track(kx)
             for ky in range(1, t.M1_TRACKS - 1):
                 y = t.m1_track(ky)
-                dx, dy = (size / 2 + RULES["M2.b"] - DBU for size in t.VIA1_METAL2)
-                if not (own & db.Region(db.Box(nm(x - dx), nm(y - dy), nm(x + dx), nm(y + dy)))).is_empty():
+                keep = db.Box(nm(x - reach_x), nm(y - reach_y), nm(x + reach_x), nm(y + reach_y))
+                if not (own & db.Region(keep)).is_empty():
                     continue
                 for dx, dy in t.VIA1_LANDINGS:
                     landing = db.Region(db.Box(nm(x - dx / 2), nm(y - dy / 2), nm(x + dx / 2), nm(y + dy / 2)))

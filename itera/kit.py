@@ -60,14 +60,12 @@ RULES = {
     "M1.d": 0.09,   # Metal1 area, um2
     "M1.e": 0.22,   # Metal1 space beside a line over 0.3 um wide
     "V1.a": 0.19,   # Via1 size
-    "V1.b": 0.22,   # Via1 space
     "V1.c": 0.01,   # Metal1 enclosure of Via1
     "V1.c1": 0.05,  # Metal1 endcap enclosure of Via1
     "M2.a": 0.20,   # Metal2 width
     "M2.b": 0.21,   # Metal2 space
     "M2.c": 0.005,  # Metal2 enclosure of Via1
     "M2.c1": 0.05,  # Metal2 endcap enclosure of Via1
-    "M2.d": 0.144,  # Metal2 area, um2
     "Cnt.f": 0.11,  # Cont on Activ space to GatPoly
     "LU.a": 20.0,   # P+Activ in NWell to an NWell tie
     "LU.b": 20.0,   # N+Activ in PWell to a substrate tie

@@ -3,6 +3,16 @@ import os
 from conftest import copy_package, itera, snapshot
 
 
+def edited_package(folder, module, old, new):
+    """A copy of the package with one text in one module replaced."""
+    package = copy_package(folder)
+    path = package / "itera" / module
+    text = path.read_text()
+    assert text.count(old) == 1, old
+    path.write_text(text.replace(old, new))
+    return package
+
+
 def refused(result, words):
     assert result.returncode != 0
     lines = result.stderr.strip().splitlines()
@@ -17,11 +27,7 @@ def test_unknown_cell_fails_and_keeps_the_build(built):
 
 def test_cell_without_generator_fails(built, tmp_path):
     before = snapshot(built)
-    package = copy_package(tmp_path / "undrawn")
-    module = package / "itera" / "cells" / "__init__.py"
-    text = module.read_text()
-    assert '"it_fa21": "adder", ' not in text and '"it_fa21": "adder"' in text
-    module.write_text(text.replace(', "it_fa21": "adder"', ""))
+    package = edited_package(tmp_path / "undrawn", "cells/__init__.py", ', "it_fa21": "adder"', "")
     refused(itera(["cells", "--only", "it_fa21"], built, package=package), "it_fa21 has no generator yet")
     assert snapshot(built) == before
 
@@ -51,11 +57,8 @@ def test_missing_magic_fails(built, tmp_path):
 
 def test_garbled_description_fails(built, tmp_path):
     before = snapshot(built)
-    package = copy_package(tmp_path / "garbled")
-    module = package / "itera" / "cells" / "inv.py"
-    text = module.read_text()
-    assert 'Device("MN1", "nmos", w=NMOS_W,' in text
-    module.write_text(text.replace('Device("MN1", "nmos", w=NMOS_W,', 'Device("MN1", "nmos", w="0.74um",'))
+    package = edited_package(tmp_path / "garbled", "cells/inv.py", 'Device("MN1", "nmos", w=NMOS_W,',
+                             'Device("MN1", "nmos", w="0.74um",')
     refused(itera(["cells", "--batch", "core"], built, package=package), "device MN1 has w = '0.74um'")
     assert snapshot(built) == before
 
