@@ -1,19 +1,31 @@
-PYTHON ?= python3
 BATCH ?= core
+CORNER ?= typ
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 TIMES = build/times.txt
 TIMED = /usr/bin/time -a -o $(TIMES) -f
 
-.PHONY: test pytest cells check signoff views report clean
+.PHONY: venv test pytest cells check signoff views bench benches report clean
 
-test:
+# PYTHON ENVIRONMENT
+# The stamp is newer than requirements.txt once the venv holds what it lists.
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# TESTS AND SIGN-OFF
+test: venv
 	@mkdir -p build && rm -f $(TIMES)
 	$(MAKE) pytest cells signoff; status=$$?; $(MAKE) --no-print-directory report; exit $$status
 
-pytest:
+pytest: venv
 	@mkdir -p build
 	$(TIMED) "pytest                 wall %e s  cpu %U+%S s" $(PYTHON) -m pytest -q
 
-cells:
+cells: venv
 	@mkdir -p build
 	$(TIMED) "cells $(BATCH)             wall %e s  cpu %U+%S s" $(PYTHON) -m itera cells --batch $(BATCH)
 
@@ -26,6 +38,16 @@ signoff:
 
 views:
 	cp build/lef/*.lef lef/
+
+# BENCHES
+bench: venv
+	@test -n "$(NAME)" || { echo "make bench: give NAME, for example make bench NAME=inv_fo4"; exit 2; }
+	@mkdir -p build
+	$(TIMED) "bench $(NAME) $(CORNER)    wall %e s  cpu %U+%S s" $(PYTHON) -m itera.bench $(NAME) --corner $(CORNER)
+
+benches: venv
+	@mkdir -p build
+	$(TIMED) "benches                wall %e s  cpu %U+%S s" $(PYTHON) -m itera.bench --all
 
 report:
 	@echo "--- signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending || true

@@ -1,6 +1,6 @@
 * it_inv_1 sizing: FO4 rise and fall delay against PMOS width, schematic
-.lib cornerMOSlv.lib mos_tt
-.param wp=1.12 supply=1.2
+.include corner.spice
+.param wp=1.12
 .subckt inv a y vdd vss
 xn y a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.25p as=0.25p pd=2.16u ps=2.16u
 xp y a vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u ng=1 ad={wp*0.34p} as={wp*0.34p} pd={2*wp*1u+0.68u} ps={2*wp*1u+0.68u}

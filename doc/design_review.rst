@@ -64,7 +64,7 @@ The first round of review read the specification and the plan and worked concret
    * - R2-1
      - At the plan's 3.5 ms per transistor per simulated ns, 1000 vectors of 20 ns on 336 transistors cost 392 CPU-minutes a corner, nine times the bench budget and past the 60-minute CI.
      - major
-     - The case holds at a third of the size. A schematic slice (benches/adder16_slice.sp, 10 vectors at typ, medians of five runs at 10 ps and four at 50 ps on this machine) took 1.13 ms per transistor-ns at a 10 ps step, which is 127 CPU-minutes a corner for 1000 vectors. At a 50 ps step it took 0.26 ms (29 CPU-minutes), with every sum right and the supply charge 1.03% above the 10 ps run. The workload bench will run at the coarser step, which the plan allows under a 2% change, and its budget is set from this slice.
+     - The case holds at a third of the size. A schematic slice (benches/adder16_slice.sp, run by ``make bench NAME=adder16_slice``, 10 vectors at typ, medians of five runs at 10 ps and four at 50 ps on this machine, the 50 ps runs on a copy of the deck with the step changed) took 1.13 ms per transistor-ns at a 10 ps step, which is 127 CPU-minutes a corner for 1000 vectors. At a 50 ps step it took 0.26 ms (29 CPU-minutes), with every sum right and the supply charge 1.03% above the 10 ps run. The workload bench will run at the coarser step, which the plan allows under a 2% change, and its budget is set from this slice.
      - pending row ``spec:proof:adder16_workload``, and the slice deck benches/adder16_slice.sp
      - not built yet (stage 8)
 

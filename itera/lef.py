@@ -4,6 +4,7 @@ from . import IteraError, template as t
 from .kit import LAYERS
 
 USE = {"power": "POWER", "ground": "GROUND"}
+CLASS = {"logic": "CORE", "spacer": "CORE SPACER", "welltap": "CORE WELLTAP"}
 DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "power": "INOUT", "ground": "INOUT"}
 
 
@@ -14,6 +15,59 @@ def layer(layout, key):
 def region(layout, cell, key):
     index = layer(layout, key)
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def area(value):
+    """um2 with four decimals and the trailing zeros dropped, as the kit's LEF writes them."""
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def conductors(layout, top):
+    """The cell's nets through Activ, GatPoly, Cont, Metal1, Via1 and Metal2.
+
+    Activ is split by GatPoly, so each source or drain is its own conductor and a gate joins only its poly."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    drawn = {}
+    for key in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"):
+        index = layer(layout, key)
+        drawn[key] = l2n.make_layer(key) if index is None else l2n.make_polygon_layer(index, key)
+    diffusion = drawn["Activ"] - drawn["GatPoly"]
+    l2n.register(diffusion, "diffusion")
+    drawn["diffusion"] = diffusion
+    for key in ("diffusion", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"):
+        l2n.connect(drawn[key])
+    for lower, upper in (("diffusion", "Cont"), ("GatPoly", "Cont"), ("Metal1", "Cont"), ("Metal1", "Via1"),
+                         ("Metal2", "Via1")):
+        l2n.connect(drawn[lower], drawn[upper])
+    l2n.extract_netlist()
+    return l2n, drawn
+
+
+def antennas(layout, top):
+    """Each net's Metal1, gate area and source/drain area in um2."""
+    l2n, drawn = conductors(layout, top)
+    gates = region(layout, top, "GatPoly") & region(layout, top, "Activ")
+    square = layout.dbu ** 2
+    nets = []
+    for net in l2n.netlist().circuit_by_name(top.name).each_net():
+        metal = l2n.shapes_of_net(net, drawn["Metal1"], True)
+        gate = (l2n.shapes_of_net(net, drawn["GatPoly"], True) & gates).area() * square
+        diffusion = l2n.shapes_of_net(net, drawn["diffusion"], True).area() * square
+        nets.append((metal, gate, diffusion))
+    return nets
+
+
+def antenna_lines(nets, pin):
+    """ANTENNADIFFAREA and ANTENNAGATEAREA of the nets under the pin shapes, in the kit's order; none when zero."""
+    touched = [(gate, diffusion) for metal, gate, diffusion in nets if not metal.interacting(pin).is_empty()]
+    gate = sum(gate for gate, _ in touched)
+    diffusion = sum(diffusion for _, diffusion in touched)
+    lines = []
+    if diffusion > 0:
+        lines.append(f"    ANTENNADIFFAREA {area(diffusion)} LAYER Metal1 ;")
+    if gate > 0:
+        lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area(gate)} LAYER Metal1 ;"]
+    return lines
 
 
 def rects(shapes, dbu):
@@ -45,7 +99,9 @@ def cell_lef(gds, cell):
     for shape in ([] if texts is None else top.shapes(texts).each()):
         if shape.is_text():
             labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
-    lines = [f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", "  FOREIGN " + cell.name + " 0 0 ;",
+    metal = region(layout, top, "Metal1")
+    nets = antennas(layout, top)
+    lines = [f"MACRO {cell.name}", f"  CLASS {CLASS[cell.role]} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
              f"  SIZE {outline.width():.3f} BY {outline.height():.3f} ;", "  SYMMETRY X Y ;", f"  SITE {t.SITE} ;"]
     for port in cell.ports:
         if port.name not in labels:
@@ -54,11 +110,15 @@ def cell_lef(gds, cell):
         shapes = db.Region([polygon for polygon in pins.each() if any(polygon.inside(point) for point in points)])
         if shapes.is_empty():
             raise IteraError(f"{gds}: the label {port.name} is on no Metal1 pin shape")
+        if not (shapes - metal).is_empty():
+            raise IteraError(f"{gds}: the pin shape of {port.name} is not drawn on Metal1")
         lines += [f"  PIN {port.name}", f"    DIRECTION {DIRECTION[port.direction]} ;"]
         if port.direction in USE:
-            lines.append(f"    USE {USE[port.direction]} ;")
+            lines += [f"    USE {USE[port.direction]} ;", "    SHAPE ABUTMENT ;"]
+        else:
+            lines += ["    USE SIGNAL ;", *antenna_lines(nets, shapes)]
         lines += ["    PORT", "      LAYER Metal1 ;", *rects(shapes, dbu), "    END", f"  END {port.name}"]
-    blocked = region(layout, top, "Metal1") - pins
+    blocked = metal - pins
     lines.append("  OBS")
     for key in ("Metal1", "Metal2"):
         shapes = blocked if key == "Metal1" else region(layout, top, "Metal2")

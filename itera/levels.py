@@ -183,12 +183,11 @@ def extremes(levels, signals=None):
     return result
 
 
-def run(corner, folder=None, ngspice="ngspice"):
-    """Simulate the level testbench at one corner in build/levels/CORNER and judge what it prints."""
+def run(corner, folder, ngspice="ngspice"):
+    """Simulate the level testbench at one corner in a run folder and judge what it prints."""
     supply = schematic.corner(corner).supply
-    folder = Path(folder or Path("build") / "levels" / corner)
     text = schematic.simulate(DECK, folder, corner, SUBCIRCUITS, ngspice=ngspice)
-    return judge(text, supply, source=str(folder / "ngspice.log"))
+    return judge(text, supply, source=str(Path(folder) / DECK.with_suffix(".out").name))
 
 
 def table(levels):
@@ -201,21 +200,16 @@ def table(levels):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m itera.levels",
-                                     description="output levels of it_xx11 and it_fa21 from the schematic testbench")
+                                     description="judge the levels in a stored output of the level testbench")
+    parser.add_argument("output", type=Path, metavar="FILE")
     parser.add_argument("--corner", default="typ", choices=sorted(schematic.CORNERS))
-    parser.add_argument("--read", type=Path, metavar="FILE", help="judge a stored ngspice output instead of simulating")
     parser.add_argument("--supply", type=float, help="supply of the stored output; the corner's by default")
     args = parser.parse_args(argv)
     try:
-        if args.read:
-            if not args.read.is_file():
-                raise IteraError(f"no file {args.read}")
-            supply = args.supply if args.supply is not None else schematic.corner(args.corner).supply
-            levels = judge(args.read.read_text(), supply, source=str(args.read))
-        elif args.supply is not None:
-            raise IteraError("--supply goes with --read; a simulation takes the corner's supply")
-        else:
-            levels = run(args.corner)
+        if not args.output.is_file():
+            raise IteraError(f"no file {args.output}")
+        supply = args.supply if args.supply is not None else schematic.corner(args.corner).supply
+        levels = judge(args.output.read_text(), supply, source=str(args.output))
     except IteraError as error:
         print(f"itera: {error}", file=sys.stderr)
         return 1

@@ -128,7 +128,7 @@ def simulate(deck, folder, corner_name, cells, swept=(), ngspice="ngspice"):
         raise IteraError(f"'{ngspice}' is not on PATH; the schematic benches need ngspice 45")
     copied = prepare(deck, folder, corner_name, cells, swept)
     environment = dict(os.environ) | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1"}
-    log = copied.parent / "ngspice.log"
+    log = copied.with_suffix(".out")
     with log.open("w") as out:
         result = subprocess.run([binary, "-b", copied.name], cwd=copied.parent, env=environment,
                                 stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)

@@ -1,10 +1,8 @@
-import argparse
 import bisect
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import IteraError, levels, schematic
+from . import IteraError, levels
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "fa21_sizing.sp"
 CHAIN_DECK = Path(__file__).resolve().parents[1] / "benches" / "fa21_chain.sp"
@@ -218,13 +216,6 @@ def analyse(text, folder, supply, source):
     return results
 
 
-def run(corner, folder=None, ngspice="ngspice"):
-    supply = schematic.corner(corner).supply
-    folder = Path(folder or Path("build") / "sizing" / corner)
-    text = schematic.simulate(DECK, folder, corner, SUBCIRCUITS, swept=(CELL,), ngspice=ngspice)
-    return analyse(text, folder, supply, str(folder / "ngspice.log"))
-
-
 def table(results):
     lines = [f"{'NMOS um':>7} {'PMOS um':>7} {'energy fJ':>9} {'worst ps':>8}  worst transition   "
              f"{'S low uV':>8} {'S high V':>8} {'CO low uV':>9} {'CO high V':>9} levels"]
@@ -257,37 +248,9 @@ def chain_lines(text, source):
     return found
 
 
-def chain(corner, folder=None, ngspice="ngspice"):
-    folder = Path(folder or Path("build") / "sizing" / f"chain-{corner}")
-    text = schematic.simulate(CHAIN_DECK, folder, corner, SUBCIRCUITS, swept=(CELL,), ngspice=ngspice)
-    return chain_lines(text, str(folder / "ngspice.log"))
-
-
 def chain_table(rows):
     lines = [f"{'NMOS um':>7} {'PMOS um':>7} {'stages':>6} {'rise ps':>8} {'fall ps':>8} {'charge fC':>9}"]
     for row in rows:
         lines.append(f"{row['nmos'] * 1e6:7.2f} {row['pmos'] * 1e6:7.2f} {int(row['stages']):6d} "
                      f"{row['rise'] * 1e12:8.1f} {row['fall'] * 1e12:8.1f} {-row['adder'] * 1e15:9.1f}")
     return "\n".join(lines)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m itera.sizing",
-                                     description="energy per add, worst delay and levels of the schematic it_fa21")
-    parser.add_argument("--corner", default="typ", choices=sorted(schematic.CORNERS))
-    parser.add_argument("--chain", action="store_true", help="carry ripple through eight stages instead")
-    args = parser.parse_args(argv)
-    try:
-        if args.chain:
-            print(chain_table(chain(args.corner)))
-            return 0
-        results = run(args.corner)
-    except IteraError as error:
-        print(f"itera: {error}", file=sys.stderr)
-        return 1
-    print(table(results))
-    return 1 if any(not level.ok for result in results for level in result.levels) else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

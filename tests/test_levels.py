@@ -220,7 +220,7 @@ def test_a_folder_that_is_not_a_run_folder_is_left_alone(tmp_path):
 
 
 def test_the_command_fails_in_one_line_on_a_stored_output(tmp_path, capsys):
-    assert levels.main(["--read", str(CASES / "xx11_levels_slow.txt"), "--corner", "slow"]) == 1
+    assert levels.main([str(CASES / "xx11_levels_slow.txt"), "--corner", "slow"]) == 1
     assert capsys.readouterr().err == f"itera: {CASES / 'xx11_levels_slow.txt'} has no levels of it_fa21\n"
-    assert levels.main(["--read", str(tmp_path / "none.txt")]) == 1
+    assert levels.main([str(tmp_path / "none.txt")]) == 1
     assert capsys.readouterr().err == f"itera: no file {tmp_path / 'none.txt'}\n"

@@ -8,6 +8,7 @@ from ..kit import LV_LENGTH, LV_MIN_WIDTH
 DIRECTIONS = {"input", "output", "inout", "power", "ground"}
 SUPPLIES = ("VDD", "VSS")
 SIDES = ("", "left", "right", "both")
+ROLES = ("logic", "spacer", "welltap")
 
 
 @dataclass(frozen=True)
@@ -38,6 +39,7 @@ class Cell:
     ports: tuple
     devices: tuple
     draw: object        # draw(canvas, placed devices)
+    role: str = "logic" # logic, spacer or welltap, as the LEF class
 
     def __post_init__(self):
         check(self)
@@ -84,6 +86,8 @@ def check(cell):
         if device.bare not in SIDES:
             fail(cell, f"device {device.name} has bare = {device.bare!r}, not one of left, right, both")
     check_nets(cell, names)
+    if cell.role not in ROLES:
+        fail(cell, f"role {cell.role!r} is not one of {', '.join(ROLES)}")
     if not callable(cell.draw):
         fail(cell, "draw is not a function")
 

@@ -35,6 +35,6 @@ def draw_tap(canvas, placed):
 
 
 CELLS = {
-    "it_fill": Cell(name="it_fill", sites=1, ports=SUPPLIES, devices=(), draw=draw_fill),
-    "it_tap": Cell(name="it_tap", sites=2, ports=SUPPLIES, devices=(), draw=draw_tap),
+    "it_fill": Cell(name="it_fill", sites=1, ports=SUPPLIES, devices=(), draw=draw_fill, role="spacer"),
+    "it_tap": Cell(name="it_tap", sites=2, ports=SUPPLIES, devices=(), draw=draw_tap, role="welltap"),
 }

@@ -1,0 +1,125 @@
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import IteraError, levels, schematic, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches"
+FOLDER = Path("build") / "benches"
+
+
+@dataclass(frozen=True)
+class Bench:
+    deck: Path
+    cells: tuple = ()  # hand-written schematics written beside the deck
+    swept: tuple = ()  # of those, the ones that take their widths from the deck
+    corners: bool = False  # the deck includes corner.spice
+    report: object = None  # (printed text, run folder, corner) -> (table, count of wrong levels)
+
+
+def sizing_report(text, folder, corner):
+    results = sizing.analyse(text, folder, schematic.corner(corner).supply, str(folder / "fa21_sizing.out"))
+    return sizing.table(results), sum(not level.ok for result in results for level in result.levels)
+
+
+def chain_report(text, folder, corner):
+    return sizing.chain_table(sizing.chain_lines(text, str(folder / "fa21_chain.out"))), 0
+
+
+def level_report(text, folder, corner):
+    found = levels.judge(text, schematic.corner(corner).supply, source=str(folder / "adder_levels.out"))
+    wrong = sum(not level.ok for level in found)
+    return levels.table(found) + f"\n{len(found) - wrong} of {len(found)} levels valid and right at {corner}", wrong
+
+
+BENCHES = {
+    "inv_fo4": Bench(DECKS / "inv_fo4.sp", corners=True),
+    "adder16_slice": Bench(DECKS / "adder16_slice.sp"),
+    "fa21_sizing": Bench(sizing.DECK, sizing.SUBCIRCUITS, (sizing.CELL,), True, sizing_report),
+    "fa21_chain": Bench(sizing.CHAIN_DECK, sizing.SUBCIRCUITS, (sizing.CELL,), True, chain_report),
+    "adder_levels": Bench(levels.DECK, levels.SUBCIRCUITS, (), True, level_report),
+}
+
+# Longest first, so a full set finishes with the short decks
+ORDER = ("adder16_slice", "fa21_sizing", "adder_levels", "fa21_chain", "inv_fo4")
+
+
+def bench(name):
+    if name not in BENCHES:
+        raise IteraError(f"no bench '{name}': use one of {', '.join(sorted(BENCHES))}")
+    return BENCHES[name]
+
+
+def folder(name, corner):
+    return FOLDER / (name if corner == "typ" else f"{name}-{corner}")
+
+
+def run(name, corner=None, ngspice="ngspice"):
+    """Simulate one bench in build/benches/NAME (NAME-CORNER away from typ); returns its table or printed text.
+
+    What ngspice printed, and the table after it, are kept in NAME.out of the run folder."""
+    chosen = bench(name)
+    if corner is None:
+        corner = "typ"
+    elif not chosen.corners and corner != "typ":
+        raise IteraError(f"{chosen.deck.name} sets its own models at typ; it takes no corner")
+    schematic.corner(corner)
+    where = folder(name, corner)
+    text = schematic.simulate(chosen.deck, where, corner, chosen.cells, chosen.swept, ngspice=ngspice)
+    if chosen.report is None:
+        return text
+    table, wrong = chosen.report(text, where, corner)
+    out = where / f"{chosen.deck.stem}.out"
+    with out.open("a") as stream:
+        stream.write(f"\n{table}\n")
+    if wrong:
+        raise IteraError(f"{wrong} levels are invalid or wrong; see {out}")
+    return table
+
+
+def every():
+    """Every bench at typ, and the corner-taking ones at slow as well."""
+    runs = [(name, "typ") for name in ORDER]
+    return runs + [(name, "slow") for name in ORDER if BENCHES[name].corners]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m itera.bench", description="run ngspice benches in build/benches")
+    parser.add_argument("names", nargs="*", metavar="NAME")
+    parser.add_argument("--corner", choices=sorted(schematic.CORNERS))
+    parser.add_argument("--all", action="store_true", help="every bench at every corner it takes")
+    args = parser.parse_args(argv)
+    try:
+        if args.all == bool(args.names):
+            raise IteraError("name one or more benches, or give --all")
+        if args.all and args.corner:
+            raise IteraError("--all runs every corner; give no --corner")
+        runs = every() if args.all else [(name, args.corner) for name in args.names]
+        for name, _ in runs:
+            bench(name)
+        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+            futures = [(name, corner, pool.submit(run, name, corner)) for name, corner in runs]
+            failed = 0
+            for name, corner, future in futures:
+                try:
+                    output = future.result()
+                except IteraError as error:
+                    print(f"itera: {name}: {error}", file=sys.stderr)
+                    failed += 1
+                    continue
+                where = folder(name, corner or "typ") / f"{BENCHES[name].deck.stem}.out"
+                print(f"--- {name} at {corner or 'typ'}: {where}")
+                if BENCHES[name].report is not None:
+                    print(output)
+    except IteraError as error:
+        print(f"itera: {error}", file=sys.stderr)
+        return 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

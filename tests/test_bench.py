@@ -1,0 +1,65 @@
+import pytest
+
+from itera import IteraError, bench
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "FOLDER", tmp_path / "benches")
+    return tmp_path / "benches"
+
+
+def test_a_bench_keeps_what_ngspice_printed(folder):
+    text = bench.run("inv_fo4")
+    out = folder / "inv_fo4" / "inv_fo4.out"
+    assert out.read_text() == text
+    assert (folder / "inv_fo4" / ".spiceinit").is_file()
+    rows = [line for line in text.splitlines() if line.startswith("wp=1.3 ")]
+    assert len(rows) == 1
+
+
+def test_a_corner_away_from_typ_has_its_own_folder(folder):
+    bench.run("inv_fo4", "slow")
+    assert (folder / "inv_fo4-slow" / "corner.spice").read_text().startswith(".lib cornerMOSlv.lib mos_ss\n")
+    assert not (folder / "inv_fo4").exists()
+
+
+def test_a_deck_with_its_own_models_takes_no_corner(folder):
+    with pytest.raises(IteraError, match="adder16_slice.sp sets its own models at typ; it takes no corner"):
+        bench.run("adder16_slice", "slow")
+
+
+def test_unknown_bench_or_corner_fails(folder):
+    with pytest.raises(IteraError, match="no bench 'inv_fo5'"):
+        bench.run("inv_fo5")
+    with pytest.raises(IteraError, match="unknown corner 'fast'"):
+        bench.run("inv_fo4", "fast")
+
+
+def test_missing_ngspice_fails(folder):
+    with pytest.raises(IteraError, match="'no-such-ngspice' is not on PATH"):
+        bench.run("inv_fo4", ngspice="no-such-ngspice")
+
+
+def test_every_corner_deck_runs_at_slow_too():
+    runs = bench.every()
+    assert sorted(name for name, corner in runs if corner == "typ") == sorted(bench.BENCHES)
+    assert ("adder16_slice", "slow") not in runs and ("fa21_sizing", "slow") in runs
+
+
+def test_the_command_refuses_a_bad_request_in_one_line(folder, capsys):
+    assert bench.main([]) == 1
+    assert capsys.readouterr().err == "itera: name one or more benches, or give --all\n"
+    assert bench.main(["inv_fo4", "--all"]) == 1
+    assert bench.main(["inv_fo5"]) == 1
+    assert capsys.readouterr().err.splitlines()[-1] == ("itera: no bench 'inv_fo5': use one of adder16_slice, "
+                                                        "adder_levels, fa21_chain, fa21_sizing, inv_fo4")
+    assert not folder.exists()
+
+
+def test_a_wrong_level_fails_after_the_table_is_kept(folder, monkeypatch):
+    judged = bench.Bench(bench.DECKS / "inv_fo4.sp", corners=True, report=lambda text, where, corner: ("table", 2))
+    monkeypatch.setitem(bench.BENCHES, "inv_fo4", judged)
+    with pytest.raises(IteraError, match="2 levels are invalid or wrong"):
+        bench.run("inv_fo4")
+    assert (folder / "inv_fo4" / "inv_fo4.out").read_text().endswith("\ntable\n")

@@ -6,19 +6,28 @@ itera-carry is a standard-cell library for IHP SG13G2 and the adder test die bui
 
 The main job builds the default batch (`core`) into `build/`:
 
-    python -m itera cells
+    make cells
 
-This writes `build/CELL.gds` for each drawn cell, the merged `build/core.gds`, and `build/lef/`. Other forms:
-
-    python -m itera cells --only it_inv_1
-    python -m itera check --batch core      # signoff's drc, abutment, lvs, lef and original
-    make views                              # copy build/lef into lef/
-
-The test command, which CI runs through `.ci/run`:
+This writes `build/CELL.gds` for each drawn cell, the merged `build/core.gds`, and `build/lef/`. The test command, which CI runs through `.ci/run`:
 
     make test
 
-It runs pytest, builds the core batch and runs `signoff run signoff/core.toml` whole, then prints `signoff/pending` and `build/times.txt`.
+It runs pytest, builds the core batch and runs `signoff run signoff/core.toml` whole, then prints `signoff/pending` and `build/times.txt`. Both commands first make `.venv` from requirements.txt when it is missing or older than that file, so a fresh clone needs no other set-up.
+
+Inside the venv (`. .venv/bin/activate`) the generator also runs directly:
+
+    python -m itera cells --only it_inv_1
+    python -m itera check --batch core      # signoff's drc, abutment, lvs, lef and original
+
+Other targets:
+
+| Command | Does |
+|---|---|
+| `make views` | copies build/lef into lef/ |
+| `make bench NAME=inv_fo4 [CORNER=slow]` | runs one deck in build/benches/NAME (NAME-slow at slow), beside the kit's .spiceinit, on one ngspice thread, and keeps what it printed, with any table read from it, in NAME.out there |
+| `make benches` | every bench at typ, and those that take a corner at slow too, as many at once as there are cores |
+
+The benches are inv_fo4, adder16_slice and fa21_sizing, fa21_chain from benches/, and adder_levels from tests/cases/.
 
 ## Sign-off
 
@@ -30,12 +39,13 @@ It runs pytest, builds the core batch and runs `signoff run signoff/core.toml` w
 |---|---|
 | Magic 8.3 with the kit's magicrc | `sg13g2::sg13_lv_nmos` and `sg13_lv_pmos` device generators |
 | KLayout 0.30 Python module (`klayout` from PyPI, pinned in requirements.txt) | placing, wiring, GDS and LEF |
-| ngspice 45 | sizing benches in benches/, characterisation from stage 3 |
+| ngspice 45 | benches in benches/, characterisation from stage 3 |
+| OpenROAD | reading the LEF in tests, placing and routing blocks from stage 4 |
 | signoff | DRC, LVS, extraction, LEF, logic and Liberty checks |
 | IHP SG13G2 under `PDK_ROOT` | devices, rules, models |
 | Python 3.11, pytest, GNU make, patch, /usr/bin/time | build and tests |
 
-`.ci/run` installs the Debian and Python packages and checks that the tools of the machine image (Magic, ngspice, KLayout, signoff and the kit) are present. Every package named in the specification is served here, so none is replaced.
+`.ci/run` installs the Debian and Python packages and checks that the tools of the machine image (Magic, ngspice, KLayout, OpenROAD, signoff and the kit) are present. Every package named in the specification is served here, so none is replaced.
 
 ## Layout of the repository
 
@@ -45,7 +55,7 @@ It runs pytest, builds the core batch and runs `signoff run signoff/core.toml` w
 | itera/cells/ | One module a cell family: devices, sizes and wiring |
 | cells/ | Schematics in CDL, written from the circuit |
 | lef/, verilog/ | Committed views |
-| benches/ | ngspice decks used for sizing |
+| benches/ | ngspice decks, run by `make bench` |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
 | doc/ | Row template, cell notes, design review |
 | tests/ | pytest, test inputs (cases), fault patches (faults) |

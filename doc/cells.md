@@ -10,10 +10,10 @@ Every NMOS is 0.30 um and every PMOS 0.45 um wide, at L = 0.13 um. An NMOS of 0.
 
 We swept all widths of the schematic it_fa21 together. Each input is driven by an it_inv_1 on its own supply, fed by an ideal 50 ps ramp, and S and CO each carry 2 fF. The 57 vectors, one every 2 ns, visit all 56 ordered transitions between the 8 input states. Because the transmission gates pass charge between inputs and outputs, energy per add counts the charge of the adder's supply and of the drivers' supply, less that of an identical driver set with nothing on its outputs, multiplied by the supply and divided by 56. The delay runs from the first changing input pin at half the supply to the last crossing of an output in the same vector, so a glitch counts until it has settled, and the worst over all transitions is given. Levels are read 10 ps before each next vector. The figures come from
 
-    python -m itera.sizing --corner typ
-    python -m itera.sizing --corner slow
+    make bench NAME=fa21_sizing CORNER=typ
+    make bench NAME=fa21_sizing CORNER=slow
 
-which runs benches/fa21_sizing.sp in one ngspice session on one thread in build/sizing/CORNER, beside the kit's .spiceinit with PDK=ihp-sg13g2.
+which runs benches/fa21_sizing.sp in one ngspice session on one thread in build/benches/fa21_sizing (fa21_sizing-slow at slow), beside the kit's .spiceinit with PDK=ihp-sg13g2, and appends the table to fa21_sizing.out there.
 
 | Corner | NMOS (um) | PMOS (um) | Energy per add (fJ) | Worst delay (ps) | Worst transition | Highest low, S and CO (uV) | Lowest high, S and CO (V) |
 |---|---|---|---|---|---|---|---|
@@ -24,12 +24,12 @@ which runs benches/fa21_sizing.sp in one ngspice session on one thread in build/
 | slow, 1.08 V, 125 C | 0.42 | 0.64 | 14.9 | 218.9 | 101 to 111, S rising | 2.9, 2.9 | 1.0800, 1.0800 |
 | slow, 1.08 V, 125 C | 0.50 | 0.75 | 17.2 | 219.3 | 101 to 111, S rising | 3.1, 3.1 | 1.0800, 1.0800 |
 
-The slow energy is taken at 1.08 V. In the typ run at 0.30 and 0.45 um, 0.17 pC of the 0.64 pC per sequence comes from the adder's own supply and the rest arrives through its inputs (the charges are on the bench's `sizing` lines in build/sizing/typ/ngspice.log).
+The slow energy is taken at 1.08 V. In the typ run at 0.30 and 0.45 um, 0.17 pC of the 0.64 pC per sequence comes from the adder's own supply and the rest arrives through its inputs (the charges are on the bench's `sizing` lines in build/benches/fa21_sizing/fa21_sizing.out).
 
 The drivers and loads of that sweep are fixed, so it cannot show what the transmission gates' on resistance costs where a stage drives the next one. The second sweep ripples a carry through eight stages of it_fa21, each with A = 1 and B = 0, from an it_inv_1 driving the first CI, with 2 fF on every sum and on the last carry. The delay runs from the first CI to the eighth CO at half the supply, and the charge is that of the adders' supply over one rise and one fall.
 
-    python -m itera.sizing --chain --corner typ
-    python -m itera.sizing --chain --corner slow
+    make bench NAME=fa21_chain CORNER=typ
+    make bench NAME=fa21_chain CORNER=slow
 
 | Corner | NMOS (um) | PMOS (um) | Carry rise, 8 stages (ps) | Carry fall, 8 stages (ps) | Adders' charge (fC) |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ A passive carry stage loads its driver with diffusion and gate capacitance that 
 
 ## Output levels at the slow corner
 
-The level testbench (tests/cases/adder_levels.sp) drives it_xx11 through the 13 vectors that visit all 12 transitions of A and B, and it_fa21 through the 57 vectors of the sizing bench, with ideal 50 ps ramps and a vector every 4 ns. Each output drives one it_inv_1, and every level is read 10 ps before the next vector. `itera.levels` reads the printed levels and accepts a valid 0 below 10% and a valid 1 above 90% of the supply, each equal to the logic function. `python -m itera.levels --corner slow` (mos_ss, 1.08 V, 125 C) found every output of both cells valid and right in every pattern, and the same holds at typ. The table gives each output's worst levels over all vectors at slow.
+The level testbench (tests/cases/adder_levels.sp) drives it_xx11 through the 13 vectors that visit all 12 transitions of A and B, and it_fa21 through the 57 vectors of the sizing bench, with ideal 50 ps ramps and a vector every 4 ns. Each output drives one it_inv_1, and every level is read 10 ps before the next vector. `itera.levels` reads the printed levels and accepts a valid 0 below 10% and a valid 1 above 90% of the supply, each equal to the logic function. `make bench NAME=adder_levels CORNER=slow` (mos_ss, 1.08 V, 125 C) found every output of both cells valid and right in every pattern, and `make bench NAME=adder_levels` found the same at typ. `python -m itera.levels FILE --corner slow` judges a stored output again. The table gives each output's worst levels over all vectors at slow.
 
 | Cell | Output | Highest low | Lowest high |
 |---|---|---|---|

@@ -40,20 +40,40 @@ Any source or drain is therefore within 1.9 um of its tie, far inside LU.a and L
 
 Pins are on Metal1 only, drawn with the pin purpose (8/2) and labelled with Metal1 text (8/25). The generator refuses a cell unless each signal pin holds at least two access points. An access point is a crossing of a Metal2 track with one of the Metal1 tracks 1 to 9 where a Via1 landing of the kit's technology LEF (0.29 x 0.21 um or 0.21 x 0.29 um) fits inside the pin's Metal1. The router's Metal2 landing there (0.20 x 0.29 um, as in Via1_XY) must also keep M2.b from the cell's own Metal2, which the LEF marks as OBS. Vertical pin strips are 0.22 um wide so that the 0.21 um landing fits with 5 nm to spare.
 
-The LEF is written from the GDS: SIZE from prBoundary, each pin from its pin shapes, and every other Metal1 shape as OBS. Supply pins are the rails. The straps from sources to rails are OBS.
+The LEF is written from the GDS: SIZE from prBoundary, each pin from its pin shapes, and every other Metal1 shape as OBS. Supply pins are the rails and carry SHAPE ABUTMENT. The straps from sources to rails are OBS. Signal pins carry USE SIGNAL. it_fill is CLASS CORE SPACER and it_tap is CLASS CORE WELLTAP, taken from the role in the cell description, and every other cell is CLASS CORE. The pin statements follow the order of the kit's sg13g2_stdcell.lef.
+
+Antenna figures are extracted from the GDS with klayout.db. Activ is split at GatPoly into gates and source/drain regions, and each net is traced through diffusion, Cont, GatPoly, Metal1, Via1 and Metal2, so the Metal2 straps of it_xx11 and it_fa21 are followed. A signal pin gets ANTENNAGATEAREA for the gate area on its net and ANTENNADIFFAREA for the source/drain Activ on it, both on Metal1 and both left out when zero. A pass-gate input carries both. The same extraction run on the kit's own sg13g2_inv_1 gives the figures of the kit's LEF.
+
+| Cell | Pin | Gate area (um2) | Diffusion area (um2) |
+|---|---|---|---|
+| it_inv_1 | A | 0.2652 | |
+| it_inv_1 | Y | | 0.6936 |
+| it_xx11 | A | 0.195 | 0.4125 |
+| it_xx11 | B | 0.2535 | 0.255 |
+| it_xx11 | X | | 0.378 |
+| it_xx11 | XN | | 0.285 |
+| it_fa21 | A | 0.195 | 0.4125 |
+| it_fa21 | B | 0.2535 | 0.465 |
+| it_fa21 | CI | 0.0975 | 0.285 |
+| it_fa21 | S | | 0.285 |
+| it_fa21 | CO | | 0.285 |
+| sg13g2_inv_1 | A | 0.2418 | |
+| sg13g2_inv_1 | Y | | 0.6324 |
+
+The inverter's figures follow from its devices: (0.74 + 1.30) x 0.13 um of gate, and the same widths times a 0.34 um drain. OpenROAD reads the kit's technology LEF, it_site.lef and then the cell LEFs without a warning (`tests/test_openroad_lef.py`). The site must be read first, because a macro that names an unread site gives ODB-0186.
 
 ## Sizing
 
-Devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. An NMOS of 0.74 um takes two Cont on each side. The PMOS width is set where the fanout-of-4 rise and fall delays are equal at typ, from `benches/inv_fo4.sp` (schematic, mos_tt, 1.2 V, 25 C, ideal 50 ps input ramp):
+Devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. An NMOS of 0.74 um takes two Cont on each side. The PMOS width is set where the fanout-of-4 rise and fall delays are equal at typ, from benches/inv_fo4.sp (schematic, ideal 50 ps input ramp), run by `make bench NAME=inv_fo4` (mos_tt, 1.2 V, 25 C):
 
 | PMOS width (um) | FO4 rise (ps) | FO4 fall (ps) |
 |---|---|---|
-| 1.12 | 48.1 | 44.7 |
-| 1.20 | 47.4 | 45.6 |
-| 1.30 | 46.8 | 46.7 |
-| 1.40 | 46.2 | 47.8 |
+| 1.12 | 48.0 | 44.7 |
+| 1.20 | 47.4 | 45.5 |
+| 1.30 | 46.7 | 46.6 |
+| 1.40 | 46.2 | 47.7 |
 
-it_inv_1 uses 0.74 um and 1.30 um. The same deck at mos_ss, 1.08 V and 125 C gives 71.6 ps rise and 73.2 ps fall at 1.30 um.
+it_inv_1 uses 0.74 um and 1.30 um. `make bench NAME=inv_fo4 CORNER=slow` (mos_ss, 1.08 V, 125 C) gives 81.0 ps rise and 64.7 ps fall at 1.30 um. The PMOS loses more drive than the NMOS at slow, and no single width balances both corners.
 
 ## Cells
 
