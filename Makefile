@@ -5,7 +5,7 @@ PYTHON = $(VENV)/bin/python
 TIMES = build/times.txt
 TIMED = /usr/bin/time -a -o $(TIMES) -f
 
-.PHONY: venv test pytest cells check signoff views bench benches report clean
+.PHONY: venv test pytest cells check char corners kitref signoff views bench benches report clean
 
 # PYTHON ENVIRONMENT
 # The stamp is newer than requirements.txt once the venv holds what it lists.
@@ -19,7 +19,7 @@ $(VENV)/stamp: requirements.txt
 # TESTS AND SIGN-OFF
 test: venv
 	@mkdir -p build && rm -f $(TIMES)
-	$(MAKE) pytest cells signoff; status=$$?; $(MAKE) --no-print-directory report; exit $$status
+	$(MAKE) cells char pytest signoff kitref; status=$$?; $(MAKE) --no-print-directory report; exit $$status
 
 pytest: venv
 	@mkdir -p build
@@ -32,12 +32,32 @@ cells: venv
 check: cells
 	$(PYTHON) -m itera check --batch $(BATCH)
 
+# CHARACTERISATION
+# Each run appends its jobs' wall and CPU time to build/times.txt.
+char: cells
+	$(PYTHON) -m itera char --corner typ --config $(BATCH)
+	$(PYTHON) -m itera char --corner slow --config $(BATCH)
+
+# Every corner file, the study corners too; CI runs only typ and slow.
+corners: cells
+	for corner in $(basename $(notdir $(wildcard corners/*.toml))); do \
+	  $(PYTHON) -m itera char --corner $$corner --config $(BATCH) || exit 1; \
+	done
+
+kitref: venv
+	@mkdir -p build
+	$(PYTHON) -m itera char --corner typ --config kitref
+	$(PYTHON) -m itera char --corner slow --config kitref
+	$(TIMED) "signoff run kitref       wall %e s  cpu %U+%S s" signoff run signoff/kitref.toml
+
 signoff:
 	@mkdir -p build
 	$(TIMED) "signoff run $(BATCH)       wall %e s  cpu %U+%S s" signoff run signoff/$(BATCH).toml
 
 views:
 	cp build/lef/*.lef lef/
+	mkdir -p lib && cp build/lib/itera_core_typ_1p20V_25C.lib build/lib/itera_core_slow_1p08V_125C.lib lib/
+	cp build/verilog/*.v verilog/
 
 # BENCHES
 bench: venv

@@ -28,9 +28,9 @@ The first round of review read the specification and the plan and worked concret
    * - 3
      - Characterising every side state over the full grid costs about 1.9 h a corner for it_cmp42.
      - blocker
-     - Side states are screened at five grid points and only the slowest is characterised over the grid. Seven load copies share a transient.
-     - CPU time per cell in build/times.txt, and a unit test of the screen in both orders
-     - not yet (stage 3)
+     - Side states are screened at five grid points, and those that are slowest at one of the points or more are characterised over the grid, each entry taken from the slowest of them. Seven load copies share a transient. One winning state for the whole grid failed six arc items of sg13g2_xor2_1, whose slowest state changes across the grid.
+     - CPU time per job in build/times.txt, and unit tests of the screen in both orders (tests/test_char.py)
+     - in CI
    * - 4
      - The 1000-vector 16-bit workload runs 15 to 60 min a corner in one session, past signoff's bench limit.
      - major

@@ -30,6 +30,16 @@ def command_check(args):
     return result.returncode
 
 
+def command_char(args):
+    from .char import run, views
+    path, wall, cpu = run.run(args.config, args.corner, only=args.only, cores=args.cores)
+    print(f"{path}: {wall:.1f} s wall, {cpu / 60:.2f} CPU-minutes")
+    if args.config == "core":
+        for written in views.write(args.config):
+            print(written)
+    return 0
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         print(f"itera: {message}", file=sys.stderr)
@@ -45,12 +55,19 @@ def main(argv=None):
     one.add_argument("--batch")
     two = sub.add_parser("check", help="drc, abutment, lvs, lef and original through signoff")
     two.add_argument("--batch", default="core")
+    three = sub.add_parser("char", help="characterise the extracted cells into build/lib")
+    three.add_argument("--corner", required=True, help="a corner of corners/, typ or slow")
+    three.add_argument("--only", nargs="+", metavar="CELL")
+    three.add_argument("--config", default="core", help="sign-off configuration whose cells are characterised")
+    three.add_argument("--cores", type=int, help="ngspice sessions at once; every core by default")
     args = parser.parse_args(argv)
     try:
         kit.root(args.kit)
         if args.command == "cells":
             command_cells(args)
             code = 0
+        elif args.command == "char":
+            code = command_char(args)
         else:
             code = command_check(args)
     except IteraError as error:

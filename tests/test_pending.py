@@ -42,7 +42,23 @@ def built(key):
         return name in cells.MODULES and (ROOT / "cells" / f"{name}.cdl").is_file()
     if kind == "fault":
         return name in faults() and (ROOT / "tests" / "faults" / f"{name}.patch").is_file()
-    return False
+    return BUILT.get(key, lambda: False)()
+
+
+def specified(path):
+    return path.is_file() and "specify" in path.read_text()
+
+
+BUILT = {
+    "spec:view:liberty": lambda: all((ROOT / "lib" / f"itera_core_{corner}.lib").is_file()
+                                     for corner in ("typ_1p20V_25C", "slow_1p08V_125C")),
+    "spec:view:verilog_specify": lambda: all(specified(ROOT / "verilog" / f"{name}.v")
+                                             for name in ("it_inv_1", "it_xx11", "it_fa21")),
+    "spec:view:datasheet": lambda: (ROOT / "itera" / "datasheet.py").is_file(),
+    "spec:command:char": lambda: (ROOT / "itera" / "char" / "run.py").is_file(),
+    "spec:command:corners": lambda: "\ncorners:" in (ROOT / "Makefile").read_text(),
+    "spec:proof:kit_reference": lambda: (ROOT / "signoff" / "kitref.toml").is_file(),
+}
 
 
 def test_rows_parse():

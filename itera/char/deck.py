@@ -1,0 +1,192 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import IteraError, kit
+
+ROOT = Path(__file__).resolve().parents[2]
+CORNERS = ROOT / "corners"
+
+# Kit's Liberty indices, ns and pF
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# A pass output slows with the load far more than a driven one, so its loads end at 0.1 pF
+PASS_LOADS = (0.001, 0.0078, 0.013, 0.0216, 0.036, 0.06, 0.1)
+
+# Slew thresholds, as fractions of the supply
+LOWER, UPPER = 0.2, 0.8
+
+# TIMING (ns)
+START = 0.05  # first edge, which sets the state before the measured one
+PRESET = 0.05 / (UPPER - LOWER)  # ramp of that first edge, a 50 ps slew
+HOLD = 8.0  # from the end of the first edge to the measured edge
+SETTLE = 8.0  # after the measured ramp; a pass output at 0.1 pF needs 6 ns at slow
+
+OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
+
+
+@dataclass(frozen=True)
+class Corner:
+    key: str  # typ or slow
+    name: str
+    vdd: float
+    temp: float
+    models: tuple
+
+
+def corner(key):
+    path = CORNERS / f"{key}.toml"
+    if not path.is_file():
+        known = ", ".join(sorted(item.stem for item in CORNERS.glob("*.toml")))
+        raise IteraError(f"no corner '{key}': use one of {known}")
+    try:
+        data = tomllib.loads(path.read_text())
+        models = tuple((str(library), str(section)) for library, section in data["models"])
+        return Corner(key, str(data["name"]), float(data["vdd"]), float(data["temp"]), models)
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise IteraError(f"{path} is not a corner file (name, vdd, temp, models): {error}") from None
+
+
+def header(title, chosen, netlist):
+    models = kit.root() / "libs.tech" / "ngspice" / "models"
+    lines = [f"* {title}"]
+    lines += [f".lib {models / library} {section}" for library, section in chosen.models]
+    lines += [f".include {models / 'sg13g2_bondpad.lib'}", f".temp {chosen.temp:g}", f".param vdd={chosen.vdd:g}",
+              f".include \"{Path(netlist).resolve()}\"", OPTIONS]
+    return lines
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple  # subcircuit port order
+    inputs: tuple
+    outputs: tuple
+    loads: dict  # output -> seven loads in pF
+
+
+def read_ports(netlist, name):
+    """Port order of the subcircuit in an extracted netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise IteraError(f"no extracted netlist {path}; run signoff extract first")
+    text = path.read_text(errors="replace")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            if words[1] != name:
+                raise IteraError(f"{path} holds subcircuit {words[1]}, not {name}")
+            if ".ends" not in text.lower():
+                raise IteraError(f"{path} has no .ends")
+            return tuple(words[2:])
+    raise IteraError(f"{path} holds no .subckt line")
+
+
+def node(port, copy):
+    if port == "VSS":
+        return "0"
+    return f"{port.lower()}_{copy}"
+
+
+def load(cell, output, copy):
+    """Every output of a copy carries the load of the copy's index in its own range, as signoff loads them."""
+    return cell.loads[output][copy]
+
+
+def copies(cell, chosen, count=7):
+    """Instances, one a load index, each with its own supply and input sources and its own loads."""
+    lines = []
+    for copy in range(count):
+        lines.append(f"x{copy} {' '.join(node(port, copy) for port in cell.ports)} {cell.name}")
+        lines.append(f"vvdd_{copy} vdd_{copy} 0 {chosen.vdd:g}")
+        for pin in cell.inputs:
+            lines.append(f"v{pin.lower()}_{copy} {pin.lower()}_{copy} 0 pwl(0 0 1000 0)")
+        for output in cell.outputs:
+            lines.append(f"c{output.lower()}_{copy} {output.lower()}_{copy} 0 {load(cell, output, copy) * 1e-12:.6g}")
+    return lines
+
+
+@dataclass(frozen=True)
+class Transient:
+    name: str
+    state: tuple  # (pin, 0 or 1) of the side pins
+    pin: str
+    edge: str  # of the related pin
+    slew: float  # ns, between the thresholds
+
+
+def ramp(slew):
+    return slew / (UPPER - LOWER)
+
+
+def edge_time(slew):
+    """Start of the measured ramp, in ns."""
+    return START + PRESET + HOLD
+
+
+def stop_time(slew):
+    return edge_time(slew) + ramp(slew) + SETTLE
+
+
+def source(level_from, level_to, slew, vdd):
+    """PWL points of the related pin: an edge to the starting level, then the measured edge back."""
+    first, second = vdd * level_from, vdd * level_to
+    begin = edge_time(slew)
+    points = [(0, second), (START, second), (START + PRESET, first), (begin, first), (begin + ramp(slew), second),
+              (1000, second)]
+    return " ".join(f"{time * 1e-9:.9g} {value:g}" for time, value in points)
+
+
+def columns(cell, count=7):
+    names = []
+    for copy in range(count):
+        names += [f"v({pin.lower()}_{copy})" for pin in cell.inputs]
+        names += [f"v({output.lower()}_{copy})" for output in cell.outputs]
+        names += [f"i(vvdd_{copy})"] + [f"i(v{pin.lower()}_{copy})" for pin in cell.inputs]
+    return names
+
+
+def transient_deck(cell, chosen, netlist, transients, title, count=7):
+    lines = header(title, chosen, netlist) + copies(cell, chosen, count)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for transient in transients:
+        state = dict(transient.state)
+        for copy in range(count):
+            for pin in cell.inputs:
+                if pin == transient.pin:
+                    start, end = (0, 1) if transient.edge == "rise" else (1, 0)
+                    points = source(start, end, transient.slew, chosen.vdd)
+                else:
+                    level = chosen.vdd * state[pin]
+                    points = f"0 {level:g} 1000 {level:g}"
+                lines.append(f"alter @v{pin.lower()}_{copy}[pwl] = [ {points} ]")
+        stop = stop_time(transient.slew)
+        begin = edge_time(transient.slew) - 0.1
+        step = max(ramp(transient.slew) / 20, 0.001)
+        lines.append(f"tran {step * 1e-9:.6g} {stop * 1e-9:.6g} {begin * 1e-9:.6g} {10 * step * 1e-9:.6g}")
+        lines.append(f"wrdata {transient.name}.txt {' '.join(columns(cell, count))}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(cell, chosen, netlist, states, title):
+    """One operating point for each input state; prints the power of the supply and of every source."""
+    lines = header(title, chosen, netlist)
+    lines.append(f"x0 {' '.join(node(port, 0) for port in cell.ports)} {cell.name}")
+    lines.append(f"vvdd_0 vdd_0 0 {chosen.vdd:g}")
+    lines += [f"v{pin.lower()}_0 {pin.lower()}_0 0 pwl(0 0 1000 0)" for pin in cell.inputs]
+    lines += [".control", "set num_threads=1"]
+    for index, state in enumerate(states):
+        for pin, value in state:
+            level = chosen.vdd * value
+            lines.append(f"alter @v{pin.lower()}_0[pwl] = [ 0 {level:g} 1000 {level:g} ]")
+        lines.append("op")
+        inputs = " ".join(f"- {chosen.vdd * value:g} * i(v{pin.lower()}_0)" for pin, value in state)
+        lines.append(f"let supply{index} = -{chosen.vdd:g} * i(vvdd_0)")
+        lines.append(f"let every{index} = -{chosen.vdd:g} * i(vvdd_0) {inputs}")
+        pattern = "".join(str(value) for _, value in state)
+        lines.append(f"echo \"leakage state={pattern} supply=$&supply{index} every=$&every{index}\"")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,427 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import IteraError, kit, schematic
+from . import deck, library, logic, measure
+
+EXTRACTED = Path("build") / "extracted"
+FOLDER = Path("build") / "char"
+LIBRARIES = Path("build") / "lib"
+TIMES = Path("build") / "times.txt"
+
+# Grid points of the screen: the four corners and the centre
+SCREEN_SLEWS = (0, 3, 6)
+SCREEN_POINTS = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))
+GRID_SLEWS = (1, 2, 4, 5)
+
+
+@dataclass(frozen=True)
+class Job:
+    config: str
+    corner: deck.Corner
+    cell: deck.Cell
+    netlist: Path
+    pin: str
+    edge: str  # of the outputs
+
+    @property
+    def folder(self):
+        return FOLDER / self.config / self.corner.key / self.cell.name / f"{self.pin}-{self.edge}"
+
+    def arcs(self):
+        """output -> cases that move it along edge when pin moves"""
+        found = {}
+        for output in self.cell.outputs:
+            cases = logic.cases(self.cell.name, self.cell.ports, self.pin, output, self.edge)
+            if cases:
+                found[output] = cases
+        return found
+
+    def screened(self):
+        seen = []
+        for cases in self.arcs().values():
+            seen += [case for case in cases if case not in seen]
+        return seen
+
+    @property
+    def cost(self):
+        return devices(self.netlist) * len(self.screened())
+
+
+def devices(netlist):
+    return sum(1 for line in Path(netlist).read_text().splitlines() if line[:1] in "XxMm")
+
+
+# CONFIGURATION
+
+def listed(config):
+    """Every cell of a sign-off configuration's [library]."""
+    path = Path("signoff") / f"{config}.toml"
+    if not path.is_file():
+        raise IteraError(f"no sign-off configuration {path}")
+    try:
+        return list(tomllib.loads(path.read_text())["library"]["cells"])
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise IteraError(f"{path} gives no [library] cells: {error}") from None
+
+
+def cells_of(config):
+    """The listed cells that have logic to characterise."""
+    return [name for name in listed(config) if name in logic.CELLS]
+
+
+def area(name):
+    """Cell area in um2 from the LEF SIZE: our build's LEF, or the kit's for its own cells."""
+    if name.startswith("sg13g2_"):
+        path = kit.root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    else:
+        path = Path("build") / "lef" / f"{name}.lef"
+    if not path.is_file():
+        raise IteraError(f"no LEF {path} for the area of {name}; build the cells first")
+    match = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", path.read_text(), re.M | re.S)
+    if not match:
+        raise IteraError(f"{path} has no macro {name}")
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
+    if not size:
+        raise IteraError(f"{path} gives no SIZE for {name}")
+    return float(size.group(1)) * float(size.group(2))
+
+
+def describe(name, netlist):
+    ports = deck.read_ports(netlist, name)
+    cell = logic.logic(name)
+    inputs = tuple(logic.inputs(name, ports))
+    outputs = tuple(port for port in ports if port in cell.outputs)
+    if set(outputs) != set(cell.outputs):
+        raise IteraError(f"{netlist} lacks output {sorted(set(cell.outputs) - set(outputs))[0]}")
+    strange = [port for port in ports if port not in (*inputs, *outputs, "VDD", "VSS")]
+    if strange:
+        raise IteraError(f"{netlist} has port {strange[0]}, which is no input, output, VDD or VSS")
+    loads = {output: deck.PASS_LOADS if output in cell.passed else deck.LOADS for output in outputs}
+    return deck.Cell(name, ports, inputs, outputs, loads)
+
+
+def extract(config, names):
+    if not shutil.which("signoff"):
+        raise IteraError("'signoff' is not on PATH; the characteriser reads its extraction")
+    result = subprocess.run(["signoff", "extract", str(Path("signoff") / f"{config}.toml"), *names],
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
+        raise IteraError(f"signoff extract failed: {tail[0]}")
+
+
+# NGSPICE
+
+def ngspice(folder, deck_name, text, log):
+    """One batch session on one thread; returns wall and CPU seconds."""
+    binary = shutil.which("ngspice")
+    if not binary:
+        raise IteraError("'ngspice' is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(schematic.spiceinit(), folder / ".spiceinit")
+    (folder / deck_name).write_text(text)
+    environment = dict(os.environ) | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1"}
+    start = time.monotonic()
+    with (folder / log).open("w") as out:
+        process = subprocess.Popen([binary, "-b", deck_name], cwd=folder, env=environment, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - start
+    text = (folder / log).read_text(errors="replace")
+    if process.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I):
+        raise IteraError(f"ngspice failed on {folder / deck_name}; see {folder / log}")
+    return wall, usage.ru_utime + usage.ru_stime
+
+
+# MEASUREMENT
+
+@dataclass(frozen=True)
+class Point:
+    delay: float  # s
+    slew: float  # s
+    energy: float  # J
+
+
+def transient_name(case, slew):
+    state = "".join(f"{pin}{value}" for pin, value in case.state) or "none"
+    return f"{state}-{case.edge}-s{slew}"
+
+
+def measure_transient(job, case, slew_index, waves):
+    """Points of every output that the case moves along the job's edge, by copy."""
+    cell, vdd = job.cell, job.corner.vdd
+    slew = deck.SLEWS[slew_index]
+    begin = deck.edge_time(slew) * 1e-9
+    time_axis = waves.time
+    stop = time_axis[-1]
+    if abs(stop - deck.stop_time(slew) * 1e-9) > 1e-12:
+        raise IteraError(f"{waves.source} ends at {stop:g} s, not at the deck's {deck.stop_time(slew) * 1e-9:g} s")
+    trigger = begin + deck.ramp(slew) * 1e-9 / 2
+    moved = {output for output, cases in job.arcs().items() if case in cases}
+    state = dict(case.state)
+    functions = {output: logic.Expression(logic.logic(cell.name).outputs[output]) for output in cell.outputs}
+    final = state | {job.pin: 1 if case.edge == "rise" else 0}
+    initial = state | {job.pin: 0 if case.edge == "rise" else 1}
+    ends = {output: function.value(final) for output, function in functions.items()}
+    rising = [output for output, function in functions.items() if function.value(initial) < ends[output]]
+
+    # supply charge against the rising outputs' loads
+    charges, leaks, energies = [], [], []
+    for copy in range(7):
+        current = [-value for value in waves[f"i(vvdd_{copy})"]]
+        before = measure.value_at(time_axis, current, begin)
+        after = current[-1]
+        leak_charge = before * (trigger - begin) + after * (stop - trigger)
+        charges.append(measure.integral(time_axis, current, begin, stop) - leak_charge)
+        leaks.append(leak_charge * vdd)
+        energies.append(measure.integral(time_axis, current, begin, stop) * vdd)
+    # The rising loads share one fit, since every copy loads its outputs alike. No cell here raises two
+    # outputs on one input edge.
+    supplied = False
+    if rising:
+        rows = [[1.0, sum(deck.load(cell, output, copy) for output in rising) * 1e-12 * vdd] for copy in range(7)]
+        supplied = measure.fit(rows, charges)[1] > 0.5
+
+    points = {}
+    for output in sorted(moved):
+        for copy in range(7):
+            what = f"{cell.name} {output} (copy {copy}) after {job.pin} {case.edge}s at slew {slew:g} ns"
+            trace = waves[f"v({output.lower()}_{copy})"]
+            measure.settled(measure.value_at(time_axis, trace, begin), 1 - ends[output], vdd, f"{what}, before the edge,")
+            measure.settled(trace[-1], ends[output], vdd, f"{what}, at the end,")
+            delay = measure.delay(time_axis, trace, job.edge, vdd, trigger, stop, what)
+            slope = measure.slew(time_axis, trace, job.edge, vdd, deck.LOWER, deck.UPPER, begin - 1e-9, stop, what)
+            energy = energies[copy] - leaks[copy]
+            if supplied:
+                energy -= sum(deck.load(cell, other, copy) for other in rising) * 1e-12 * vdd * vdd
+            points[(output, copy)] = Point(delay, slope, energy)
+    return points
+
+
+def slowest(candidates):
+    """The cases that are slowest at one screen point or more; candidates are (case, [delay at each point])."""
+    if not candidates:
+        raise IteraError("no side state to choose from")
+    found = []
+    for point in range(len(candidates[0][1])):
+        case = max(candidates, key=lambda item: item[1][point])[0]
+        if case not in found:
+            found.append(case)
+    return found
+
+
+def run_session(job, name, transients):
+    text = deck.transient_deck(job.cell, job.corner, job.netlist, transients,
+                               f"{job.cell.name} {job.pin} to outputs {job.edge} at {job.corner.name}, {name}")
+    return ngspice(job.folder, f"{name}.sp", text, f"{name}.out")
+
+
+def characterise(job):
+    """Screen every case at five grid points, then fill the grid of the slowest case of each output."""
+    if job.folder.exists():
+        shutil.rmtree(job.folder)
+    arcs = job.arcs()
+    screened = job.screened()
+    transients = [deck.Transient(transient_name(case, index), case.state, job.pin, case.edge, deck.SLEWS[index])
+                  for case in screened for index in SCREEN_SLEWS]
+    wall, cpu = run_session(job, "screen", transients)
+    results = {}
+    for case in screened:
+        for index in SCREEN_SLEWS:
+            waves = measure.read(job.folder / f"{transient_name(case, index)}.txt")
+            results[(case, index)] = measure_transient(job, case, index, waves)
+
+    chosen = {}
+    for output, cases in arcs.items():
+        candidates = [(case, [results[(case, slew)][(output, load)].delay for slew, load in SCREEN_POINTS])
+                      for case in cases]
+        chosen[output] = slowest(candidates)
+    grid = []
+    for cases in chosen.values():
+        grid += [case for case in cases if case not in grid]
+    transients = [deck.Transient(transient_name(case, index), case.state, job.pin, case.edge, deck.SLEWS[index])
+                  for case in grid for index in GRID_SLEWS]
+    more_wall, more_cpu = run_session(job, "grid", transients)
+    for case in grid:
+        for index in GRID_SLEWS:
+            waves = measure.read(job.folder / f"{transient_name(case, index)}.txt")
+            results[(case, index)] = measure_transient(job, case, index, waves)
+
+    # each entry from the slowest of the chosen cases at that point
+    tables = {}
+    for output, cases in chosen.items():
+        picked = [[max(cases, key=lambda case: results[(case, slew)][(output, load)].delay) for load in range(7)]
+                  for slew in range(7)]
+        point = lambda slew, load: results[(picked[slew][load], slew)][(output, load)]
+        tables[output] = {
+            "states": [[logic.when(case.state) for case in row] for row in picked],
+            "delay": [[point(slew, load).delay * 1e9 for load in range(7)] for slew in range(7)],
+            "slew": [[point(slew, load).slew * 1e9 for load in range(7)] for slew in range(7)],
+            "energy": [[point(slew, load).energy * 1e12 for load in range(7)] for slew in range(7)],
+        }
+    record = {"tables": tables, "wall": wall + more_wall, "cpu": cpu + more_cpu}
+    (job.folder / "result.json").write_text(json.dumps(record, indent=1))
+    return record
+
+
+# STATIC: LEAKAGE AND PIN CAPACITANCE
+
+def static(config, chosen, cell, netlist):
+    folder = FOLDER / config / chosen.key / cell.name / "static"
+    if folder.exists():
+        shutil.rmtree(folder)
+    states = logic.states(cell.name, cell.ports)
+    wall, cpu = ngspice(folder, "leakage.sp", deck.leakage_deck(cell, chosen, netlist, states,
+                                                                 f"{cell.name} leakage at {chosen.name}"),
+                        "leakage.out")
+    text = (folder / "leakage.out").read_text(errors="replace")
+    leakage = []
+    for state in states:
+        pattern = "".join(str(value) for _, value in state)
+        match = re.search(rf"^leakage state={pattern} supply=(\S+) every=(\S+)\s*$", text, re.M)
+        if not match:
+            raise IteraError(f"{folder / 'leakage.out'} has no leakage of state {pattern}")
+        leakage.append((state, float(match.group(2)) * 1e12))
+
+    # one copy at the least loads, every side state, both edges, the sharpest slew
+    single = deck.Cell(cell.name, cell.ports, cell.inputs, cell.outputs,
+                       {output: (loads[0],) * 7 for output, loads in cell.loads.items()})
+    transients, names = [], {}
+    for pin in cell.inputs:
+        side = [name for name in cell.inputs if name != pin]
+        for state in logic.states(cell.name, cell.ports):
+            held = tuple((name, value) for name, value in state if name in side)
+            for edge in ("rise", "fall"):
+                key = (pin, held, edge)
+                if key in names:
+                    continue
+                name = f"cap-{pin}-{transient_name(logic.Case(held, edge), 0)}"
+                names[key] = name
+                transients.append(deck.Transient(name, held, pin, edge, deck.SLEWS[0]))
+    more_wall, more_cpu = ngspice(folder, "capacitance.sp",
+                                  deck.transient_deck(single, chosen, netlist, transients,
+                                                      f"{cell.name} pin capacitance at {chosen.name}", count=1),
+                                  "capacitance.out")
+    capacitance = {}
+    for pin in cell.inputs:
+        values = []
+        for (named, held, edge), name in names.items():
+            if named != pin:
+                continue
+            waves = measure.read(folder / f"{name}.txt")
+            slew = deck.SLEWS[0]
+            begin, stop = deck.edge_time(slew) * 1e-9, waves.time[-1]
+            charge = measure.integral(waves.time, [-value for value in waves[f"i(v{pin.lower()}_0)"]], begin, stop)
+            values.append(abs(charge) / chosen.vdd)
+        capacitance[pin] = sum(values) / len(values) * 1e12
+    return {"leakage": leakage, "capacitance": capacitance, "wall": wall + more_wall, "cpu": cpu + more_cpu}
+
+
+# LIBRARY
+
+def library_name(config, chosen):
+    return f"itera_{config}_{chosen.name}"
+
+
+def assemble(cell, netlist, static_result, job_results):
+    arcs = {}
+    for job, record in job_results:
+        for output, tables in record["tables"].items():
+            arc = arcs.setdefault((job.pin, output),
+                                  {"sense": logic.sense(cell.name, cell.ports, job.pin, output)})
+            arc[job.edge] = tables
+    missing = [key for key, arc in arcs.items() if "rise" not in arc or "fall" not in arc]
+    if missing:
+        raise IteraError(f"{cell.name} arc {missing[0][0]} to {missing[0][1]} lacks an edge")
+    return {"name": cell.name, "ports": cell.ports, "inputs": cell.inputs, "area": area(cell.name),
+            "leakage": static_result["leakage"], "capacitance": static_result["capacitance"],
+            "loads": cell.loads, "arcs": arcs}
+
+
+def log_time(label, wall, cpu):
+    TIMES.parent.mkdir(parents=True, exist_ok=True)
+    with TIMES.open("a") as out:
+        out.write(f"{label:<40} wall {wall:.2f} s  cpu {cpu:.2f} s\n")
+
+
+def run(config, corner_key, only=None, cores=None, do_extract=True):
+    chosen = deck.corner(corner_key)
+    names = cells_of(config)
+    if only:
+        unknown = [name for name in only if name not in names]
+        if unknown:
+            raise IteraError(f"{unknown[0]} is no characterised cell of signoff/{config}.toml: "
+                             f"use {', '.join(names)}")
+        names = list(only)
+    if do_extract:
+        extract(config, names)
+    cells = {name: describe(name, EXTRACTED / f"{name}.spice") for name in names}
+    jobs = [Job(config, chosen, cell, EXTRACTED / f"{name}.spice", pin, edge)
+            for name, cell in cells.items() for pin in cell.inputs for edge in ("rise", "fall")]
+    jobs.sort(key=lambda job: -job.cost)
+
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=cores or os.cpu_count() or 1) as pool:
+        statics = {name: pool.submit(static, config, chosen, cell, EXTRACTED / f"{name}.spice")
+                   for name, cell in cells.items()}
+        futures = [(job, pool.submit(characterise, job)) for job in jobs]
+        outcomes = [(job, future.result()) for job, future in futures]
+        static_results = {name: future.result() for name, future in statics.items()}
+    wall = time.monotonic() - start
+
+    cpu = 0.0
+    for job, record in outcomes:
+        log_time(f"char {chosen.key} {job.cell.name} {job.pin}-{job.edge}", record["wall"], record["cpu"])
+        cpu += record["cpu"]
+    for name, record in static_results.items():
+        log_time(f"char {chosen.key} {name} static", record["wall"], record["cpu"])
+        cpu += record["cpu"]
+    log_time(f"char {chosen.key} {config} total", wall, cpu)
+
+    results = {}
+    for name, cell in cells.items():
+        own = [(job, record) for job, record in outcomes if job.cell.name == name]
+        results[name] = assemble(cell, EXTRACTED / f"{name}.spice", static_results[name], own)
+        (FOLDER / config / chosen.key / name / "cell.json").write_text(json.dumps(serial(results[name]), indent=1))
+    every = [name for name in cells_of(config)]
+    merged = []
+    for name in every:
+        if name in results:
+            merged.append(results[name])
+            continue
+        stored = FOLDER / config / chosen.key / name / "cell.json"
+        if not stored.is_file():
+            raise IteraError(f"{name} has never been characterised at {corner_key}; run without --only first")
+        merged.append(unserial(json.loads(stored.read_text())))
+    LIBRARIES.mkdir(parents=True, exist_ok=True)
+    path = LIBRARIES / f"{library_name(config, chosen)}.lib"
+    path.write_text(library.write(library_name(config, chosen), chosen, merged))
+    return path, wall, cpu
+
+
+def serial(result):
+    copy = dict(result)
+    copy["leakage"] = [[list(map(list, state)), value] for state, value in result["leakage"]]
+    copy["arcs"] = [[pin, output, arc] for (pin, output), arc in result["arcs"].items()]
+    copy["loads"] = {output: list(loads) for output, loads in result["loads"].items()}
+    return copy
+
+
+def unserial(data):
+    data = dict(data)
+    data["leakage"] = [(tuple(tuple(pair) for pair in state), value) for state, value in data["leakage"]]
+    data["arcs"] = {(pin, output): arc for pin, output, arc in data["arcs"]}
+    data["loads"] = {output: tuple(loads) for output, loads in data["loads"].items()}
+    data["ports"] = tuple(data["ports"])
+    data["inputs"] = tuple(data["inputs"])
+    return data

@@ -12,7 +12,7 @@ This writes `build/CELL.gds` for each drawn cell, the merged `build/core.gds`, a
 
     make test
 
-It runs pytest, builds the core batch and runs `signoff run signoff/core.toml` whole, then prints `signoff/pending` and `build/times.txt`. Both commands first make `.venv` from requirements.txt when it is missing or older than that file, so a fresh clone needs no other set-up.
+It builds the core batch, characterises it at typ and slow (`make char`), runs pytest, runs `signoff run signoff/core.toml` whole, characterises the kit reference cells and runs `signoff run signoff/kitref.toml` (`make kitref`), then prints `signoff/pending` and `build/times.txt`. Some tests read build/extracted and build/lib, so `make pytest` on its own needs `make char` first. Both commands first make `.venv` from requirements.txt when it is missing or older than that file, so a fresh clone needs no other set-up.
 
 Inside the venv (`. .venv/bin/activate`) the generator also runs directly:
 
@@ -23,7 +23,10 @@ Other targets:
 
 | Command | Does |
 |---|---|
-| `make views` | copies build/lef into lef/ |
+| `make char` | characterises the core cells at typ and slow into build/lib, with Verilog and datasheets (doc/characterisation.md) |
+| `make corners` | characterises at every corner of corners/, the fast and study corners too |
+| `make kitref` | characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 and runs `signoff run signoff/kitref.toml` |
+| `make views` | copies build/lef into lef/, the typ and slow Liberty into lib/ and build/verilog into verilog/ |
 | `make bench NAME=inv_fo4 [CORNER=slow]` | runs one deck in build/benches/NAME (NAME-slow at slow), beside the kit's .spiceinit, on one ngspice thread, and keeps what it printed, with any table read from it, in NAME.out there |
 | `make benches` | every bench at typ, and those that take a corner at slow too, as many at once as there are cores |
 
@@ -39,13 +42,14 @@ The benches are inv_fo4, adder16_slice and fa21_sizing, fa21_chain from benches/
 |---|---|
 | Magic 8.3 with the kit's magicrc | `sg13g2::sg13_lv_nmos` and `sg13_lv_pmos` device generators |
 | KLayout 0.30 Python module (`klayout` from PyPI, pinned in requirements.txt) | placing, wiring, GDS and LEF |
-| ngspice 45 | benches in benches/, characterisation from stage 3 |
-| OpenROAD | reading the LEF in tests, placing and routing blocks from stage 4 |
+| ngspice 45 | benches in benches/, characterisation |
+| OpenROAD, OpenSTA, Yosys | reading the LEF and Liberty in tests, placing and routing blocks from stage 4 |
+| Icarus Verilog | simulating the generated Verilog in tests |
 | signoff | DRC, LVS, extraction, LEF, logic and Liberty checks |
 | IHP SG13G2 under `PDK_ROOT` | devices, rules, models |
 | Python 3.11, pytest, GNU make, patch, /usr/bin/time | build and tests |
 
-`.ci/run` installs the Debian and Python packages and checks that the tools of the machine image (Magic, ngspice, KLayout, OpenROAD, signoff and the kit) are present. Every package named in the specification is served here, so none is replaced.
+`.ci/run` installs the Debian and Python packages and checks that the tools of the machine image (Magic, ngspice, KLayout, OpenROAD, OpenSTA, Yosys, Icarus Verilog, signoff and the kit) are present. Every package named in the specification is served here, so none is replaced.
 
 ## Layout of the repository
 
@@ -54,7 +58,9 @@ The benches are inv_fo4, adder16_slice and fa21_sizing, fa21_chain from benches/
 | itera/ | The generator: template, kit numbers, Magic Tcl writer, drawing, LEF writer, CLI |
 | itera/cells/ | One module a cell family: devices, sizes and wiring |
 | cells/ | Schematics in CDL, written from the circuit |
-| lef/, verilog/ | Committed views |
+| lef/, lib/, verilog/ | Committed views |
+| corners/ | Corner files for the characteriser |
+| itera/char/ | Characteriser: cases, decks, measurement, Liberty writer, jobs |
 | benches/ | ngspice decks, run by `make bench` |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
 | doc/ | Row template, cell notes, design review |
