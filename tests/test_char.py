@@ -50,8 +50,9 @@ def test_liberty_precedence():
     assert logic.Expression("(!S*A0)+(S*A1)").value({"S": 1, "A0": 1, "A1": 0}) == 0
 
 
-@pytest.mark.parametrize("text, words", [("A&", "ends too early"), ("(A|B", "ends too early"), ("(A|B))", "left over"), ("A B", "left over"),
-                                         ("A%B", "no Liberty operator"), ("&A", "where a name belongs")])
+@pytest.mark.parametrize("text, words", [("A&", "unexpected 'end'"), ("(A|B", "bracket is not closed"),
+                                         ("(A|B))", "unexpected '\\)'"), ("A%B", "unexpected '%'"),
+                                         ("&A", "unexpected '&'")])
 def test_garbled_functions_fail(text, words):
     with pytest.raises(IteraError, match=words):
         logic.Expression(text)

@@ -1,10 +1,8 @@
 import itertools
-import re
 from dataclasses import dataclass
 
 from .. import IteraError
-
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(.))")
+from ..verilog import Function
 
 
 @dataclass(frozen=True)
@@ -30,92 +28,45 @@ def logic(cell):
     return CELLS[cell]
 
 
-def tokens(text):
-    found = []
-    position = 0
-    text = text.rstrip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        name, symbol = match.groups()
-        if symbol is not None and symbol not in "!&*|+^()":
-            raise IteraError(f"function '{text}' holds '{symbol}', which is no Liberty operator")
-        found.append(name or symbol)
-        position = match.end()
-    return found
-
-
 class Expression:
-    """A parsed Liberty function: ! first, then ^, then & or *, then | or +, as the Liberty reference orders them."""
+    """A Liberty function, parsed by the Verilog writer's parser, that can be evaluated."""
 
     def __init__(self, text):
         self.text = text
-        self.words = tokens(text)
-        if not self.words:
-            raise IteraError("an empty function")
-        self.position = 0
-        self.tree = self.either()
-        if self.position != len(self.words):
-            raise IteraError(f"function '{text}' has '{self.words[self.position]}' left over")
-        self.names = sorted({word for word in self.words if word[0].isalpha() or word[0] == "_"})
-
-    def peek(self):
-        return self.words[self.position] if self.position < len(self.words) else None
-
-    def take(self):
-        word = self.peek()
-        if word is None:
-            raise IteraError(f"function '{self.text}' ends too early")
-        self.position += 1
-        return word
-
-    def either(self):
-        node = self.both()
-        while self.peek() in ("|", "+"):
-            self.take()
-            node = ("or", node, self.both())
-        return node
-
-    def both(self):
-        node = self.exclusive()
-        while self.peek() in ("&", "*"):
-            self.take()
-            node = ("and", node, self.exclusive())
-        return node
-
-    def exclusive(self):
-        node = self.unary()
-        while self.peek() == "^":
-            self.take()
-            node = ("xor", node, self.unary())
-        return node
-
-    def unary(self):
-        word = self.take()
-        if word == "!":
-            return ("not", self.unary())
-        if word == "(":
-            node = self.either()
-            if self.take() != ")":
-                raise IteraError(f"function '{self.text}' has an unclosed parenthesis")
-            return node
-        if word in "&*|+^)":
-            raise IteraError(f"function '{self.text}' has '{word}' where a name belongs")
-        return ("pin", word)
+        self.tree = Function(text, None).tree
+        self.names = sorted(pins(self.tree))
 
     def value(self, state):
         return evaluate(self.tree, state)
 
 
-def evaluate(node, state):
-    kind = node[0]
+def pins(node):
+    kind, body = node
     if kind == "pin":
-        if node[1] not in state:
-            raise IteraError(f"no value for pin {node[1]}")
-        return state[node[1]]
+        return {body}
+    if kind == "constant":
+        return set()
     if kind == "not":
-        return 1 - evaluate(node[1], state)
-    left, right = evaluate(node[1], state), evaluate(node[2], state)
-    return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
+        return pins(body)
+    return set().union(*(pins(child) for child in body))
+
+
+def evaluate(node, state):
+    kind, body = node
+    if kind == "pin":
+        if body not in state:
+            raise IteraError(f"no value for pin {body}")
+        return state[body]
+    if kind == "constant":
+        return int(body)
+    if kind == "not":
+        return 1 - evaluate(body, state)
+    values = [evaluate(child, state) for child in body]
+    if kind == "&":
+        return int(all(values))
+    if kind == "|":
+        return int(any(values))
+    return sum(values) % 2
 
 
 @dataclass(frozen=True)

@@ -38,12 +38,12 @@ Jobs are split by cell, corner, related pin and output edge. Each job is a scree
 
 ## Kit reference
 
-`make kitref` runs the same code on the kit's sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1. signoff/kitref.toml extracts them from the kit's layout with `parasitics = "c"`, and signoff's `reference` check compares our tables with the kit's Liberty. It ended SIGNOFF PASS, with every arc item passing, including those between grid points.
+`make kitref` runs the same code on the kit's sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1. signoff/kitref.toml extracts them from the kit's layout with `parasitics = "c"`, and signoff's `reference` check compares our tables with the kit's Liberty. In `.ci/run` on a clean clone it ended SIGNOFF PASS, with all 157 arc items passing, including those between grid points.
 
 | Corner | Median error of delays and slews against the kit | Bound |
 |---|---|---|
 | typ_1p20V_25C | 2.05% | 10% |
-| slow_1p08V_125C | 2.05% | 10% |
+| slow_1p08V_125C | 1.60% | 10% |
 
 ## Results
 
@@ -58,13 +58,15 @@ it_inv_1 is faster than the kit's inverter because its PMOS is 1.30 um against 1
 
 ## Cost
 
-On this machine (8 cores), measured in build/times.txt by `make char`:
+On this machine (8 cores), from build/times.txt of `.ci/run` on a clean clone:
 
 | Run | Wall | CPU |
 |---|---|---|
-| core, typ | 44 s | 5.1 min |
-| core, slow | 44 s | 5.2 min |
-| kitref, typ | 18 s | 1.8 min |
-| kitref, slow | 17 s | 1.6 min |
+| core, typ | 46 s | 5.2 min |
+| core, slow | 44 s | 5.0 min |
+| kitref, typ | 17 s | 1.6 min |
+| kitref, slow | 17 s | 1.7 min |
+
+The plan's budget row for characterisation at typ and slow was an estimate of 20 CPU-minutes. The measured figure is 10.2 CPU-minutes for the core and 3.3 for the kit reference. On 2 cores the core's two corners would take about 5 minutes of wall time.
 
 it_fa21 takes two thirds of the core's CPU time, at about 35 s for each of its six jobs.
