@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import IteraError, levels
+from .char import measure
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "fa21_sizing.sp"
 CHAIN_DECK = Path(__file__).resolve().parents[1] / "benches" / "fa21_chain.sp"
@@ -38,37 +39,9 @@ class Result:
 
 
 def read_waves(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise IteraError(f"no waveform file {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise IteraError(f"{path} is empty")
-    header = lines[0].split()
-    if header[:1] != ["time"]:
-        raise IteraError(f"{path} does not begin with a time column")
-    columns = {name: header.index(f"v({name.lower()})") for name in names if f"v({name.lower()})" in header}
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise IteraError(f"{path} has no column v({missing[0].lower()})")
-    time, signals = [], {name: [] for name in names}
-    for line_number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(header):
-            raise IteraError(f"{path} line {line_number} has {len(words)} columns, not {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise IteraError(f"{path} line {line_number} holds a word that is not a number") from None
-        if time and values[0] <= time[-1]:
-            raise IteraError(f"{path} line {line_number} goes back in time")
-        time.append(values[0])
-        for name, column in columns.items():
-            signals[name].append(values[column])
-    if len(time) < 2:
-        raise IteraError(f"{path} holds fewer than two time points")
-    return Waves(time, signals)
+    """Columns v(name) of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    waves = measure.read(path)
+    return Waves(waves.time, {name: waves[f"v({name.lower()})"] for name in names})
 
 
 def value_at(waves, name, moment):

@@ -220,10 +220,18 @@ def slowest(candidates):
     return found
 
 
-def run_session(job, name, transients):
+def simulate(job, name, cases, slews, results):
+    """One session over the cases at the slew indices; adds their points to results and returns wall and CPU."""
+    transients = [deck.Transient(transient_name(case, index), case.state, job.pin, case.edge, deck.SLEWS[index])
+                  for case in cases for index in slews]
     text = deck.transient_deck(job.cell, job.corner, job.netlist, transients,
                                f"{job.cell.name} {job.pin} to outputs {job.edge} at {job.corner.name}, {name}")
-    return ngspice(job.folder, f"{name}.sp", text, f"{name}.out")
+    times = ngspice(job.folder, f"{name}.sp", text, f"{name}.out")
+    for case in cases:
+        for index in slews:
+            waves = measure.read(job.folder / f"{transient_name(case, index)}.txt")
+            results[(case, index)] = measure_transient(job, case, index, waves)
+    return times
 
 
 def characterise(job):
@@ -232,14 +240,8 @@ def characterise(job):
         shutil.rmtree(job.folder)
     arcs = job.arcs()
     screened = job.screened()
-    transients = [deck.Transient(transient_name(case, index), case.state, job.pin, case.edge, deck.SLEWS[index])
-                  for case in screened for index in SCREEN_SLEWS]
-    wall, cpu = run_session(job, "screen", transients)
     results = {}
-    for case in screened:
-        for index in SCREEN_SLEWS:
-            waves = measure.read(job.folder / f"{transient_name(case, index)}.txt")
-            results[(case, index)] = measure_transient(job, case, index, waves)
+    wall, cpu = simulate(job, "screen", screened, SCREEN_SLEWS, results)
 
     chosen = {}
     for output, cases in arcs.items():
@@ -249,13 +251,7 @@ def characterise(job):
     grid = []
     for cases in chosen.values():
         grid += [case for case in cases if case not in grid]
-    transients = [deck.Transient(transient_name(case, index), case.state, job.pin, case.edge, deck.SLEWS[index])
-                  for case in grid for index in GRID_SLEWS]
-    more_wall, more_cpu = run_session(job, "grid", transients)
-    for case in grid:
-        for index in GRID_SLEWS:
-            waves = measure.read(job.folder / f"{transient_name(case, index)}.txt")
-            results[(case, index)] = measure_transient(job, case, index, waves)
+    more_wall, more_cpu = simulate(job, "grid", grid, GRID_SLEWS, results)
 
     # each entry from the slowest of the chosen cases at that point
     tables = {}
