@@ -45,14 +45,7 @@ def read_waves(path, names):
 
 
 def value_at(waves, name, moment):
-    time, values = waves.time, waves.signals[name]
-    if not time[0] <= moment <= time[-1]:
-        raise IteraError(f"{moment:g} s lies outside the simulated {time[0]:g} to {time[-1]:g} s")
-    index = bisect.bisect_right(time, moment)
-    if index >= len(time):
-        return values[-1]
-    before, after = time[index - 1], time[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (moment - before) / (after - before)
+    return measure.value_at(waves.time, waves.signals[name], moment)
 
 
 def crossings(waves, name, level, start, stop):
