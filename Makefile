@@ -5,7 +5,7 @@ PYTHON = $(VENV)/bin/python
 TIMES = build/times.txt
 TIMED = /usr/bin/time -a -o $(TIMES) -f
 
-.PHONY: venv test pytest cells check char corners kitref signoff views bench benches report clean
+.PHONY: venv test pytest cells check char corners block kitref signoff views bench benches report clean
 
 # PYTHON ENVIRONMENT
 # The stamp is newer than requirements.txt once the venv holds what it lists.
@@ -19,7 +19,7 @@ $(VENV)/stamp: requirements.txt
 # TESTS AND SIGN-OFF
 test: venv
 	@mkdir -p build && rm -f $(TIMES)
-	$(MAKE) cells char pytest signoff kitref; status=$$?; $(MAKE) --no-print-directory report; exit $$status
+	$(MAKE) cells char block pytest signoff kitref; status=$$?; $(MAKE) --no-print-directory report; exit $$status
 
 pytest: venv
 	@mkdir -p build
@@ -43,6 +43,23 @@ corners: cells
 	for corner in $(basename $(notdir $(wildcard corners/*.toml))); do \
 	  $(PYTHON) -m itera char --corner $$corner --config $(BATCH) || exit 1; \
 	done
+
+# ROUTED BLOCK
+KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+KIT_MAP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
+BLOCK = build/block/core
+# The site goes first, because a macro naming an unread site draws ODB-0186.
+BLOCK_LEFS = lef/it_site.lef lef/it_inv_1.lef lef/it_xx11.lef lef/it_fa21.lef lef/it_tap.lef lef/it_fill.lef
+
+block: cells
+	@mkdir -p $(BLOCK)
+	TECH_LEF=$(KIT_LEF) LEFS="$(BLOCK_LEFS)" LIBERTY=lib/itera_core_typ_1p20V_25C.lib \
+	  NETLIST=flow/core/core_block.v OUT=$(BLOCK) \
+	  $(TIMED) "block core place, route  wall %e s  cpu %U+%S s" openroad -no_init -exit flow/core/block.tcl \
+	  > $(BLOCK)/openroad.log 2>&1 || { tail -20 $(BLOCK)/openroad.log; exit 1; }
+	grep -E "Number of violations|Total wire length =|Design area" $(BLOCK)/openroad.log | sort -u
+	$(TIMED) "block core stream        wall %e s  cpu %U+%S s" $(PYTHON) flow/stream.py $(BLOCK)/core_block.def \
+	  $(BLOCK)/core_block.gds --top core_block --map $(KIT_MAP) --cells build/core.gds --lef $(KIT_LEF) $(BLOCK_LEFS)
 
 kitref: venv
 	@mkdir -p build

@@ -17,8 +17,8 @@ The first round of review read the specification and the plan and worked concret
      - The core library has no buffer or tie cell, so ORFS's resize step stops with RSZ-0022 and the core block never reaches routing.
      - blocker
      - Row-cell blocks use our own OpenROAD Tcl with no resizer, clock tree or synthesis. ORFS serves only the die.
-     - ``routed`` of signoff/core.toml
-     - not yet (stage 4)
+     - ``routed`` of signoff/core.toml, with the block of flow/core
+     - in CI
    * - 2
      - Nine it_fa21 carry stages closed by one inverter settle near 0.6 V and never oscillate.
      - blocker
@@ -70,4 +70,4 @@ The first round of review read the specification and the plan and worked concret
 
 The reviewers also suspected that Magic's generator defaults (Via1, Metal2 and D, S, G text on every terminal) would disturb LVS and routing. The generator turns them off, and the ``lvs`` items of it_inv_1, it_xx11 and it_fa21 run on the result in CI.
 
-They left open whether it_fa21 closes its wiring on Metal1 alone. No column order we worked through closes it at the planned width: the eleven-transistor module puts gates of B on both sides of the A node, and the NMOS and PMOS diffusions of X and XN come out in opposite orders, so one net of each crossing pair leaves the Metal1 and poly layers. it_xx11 and it_fa21 carry four short Metal2 straps each, listed in the cell notes (Layout) and covered by OBS in their LEF. The ``lvs`` items of both cells and the fault tests/faults/xx11_xnor_cut.patch, which leaves out the XN strap and must fail ``lvs``, run in CI. Whether the straps cost routability is found by the core block (stage 4).
+They left open whether it_fa21 closes its wiring on Metal1 alone. No column order we worked through closes it at the planned width: the eleven-transistor module puts gates of B on both sides of the A node, and the NMOS and PMOS diffusions of X and XN come out in opposite orders, so one net of each crossing pair leaves the Metal1 and poly layers. it_xx11 and it_fa21 carry four short Metal2 straps each, listed in the cell notes (Layout) and covered by OBS in their LEF. The ``lvs`` items of both cells and the fault tests/faults/xx11_xnor_cut.patch, which leaves out the XN strap and must fail ``lvs``, run in CI. The core block (doc/block.md) routed every pin with no violation, which is the first sign that the straps cost no routability. It is small and sparse.
