@@ -35,20 +35,21 @@ The benches are inv_fo4, adder16_slice and fa21_sizing, fa21_chain from benches/
 
 ## Sign-off
 
-`signoff` is the project's sign-off. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, which is the state of the library until every stage has landed. `signoff/core.limits.toml` is a locked copy of the specification's part of the configuration, and `signoff run` compares it with the lock.
+`signoff` is the project's sign-off. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The core and kitref configurations end SIGNOFF PASS today. signoff/pending still lists the cells, structures, proofs and faults of later stages, which have no configuration yet. `signoff/core.limits.toml` is a locked copy of the specification's part of the configuration, and `signoff run` compares it with the lock.
 
 ## CI budget
 
-Measured in build/times.txt of `.ci/run` on a clean clone with 8 cores, `make test` 184 s wall in all:
+Measured in build/times.txt of `.ci/run` on a clean clone with 8 cores, `make test` 177 s wall in all:
 
 | Step | Wall | CPU |
 |---|---|---|
 | Install, Python venv | 6 s | |
 | Cells, core | 0.6 s | 1.2 s |
-| Characterisation, core, typ and slow | 90 s | 10.2 min |
-| pytest | 37 s | 39 s |
-| signoff core | 12 s | 57 s |
-| Characterisation and signoff, kitref | 39 s | 3.5 min |
+| Characterisation, core, typ and slow | 86 s | 9.9 min |
+| Core block, place, route and stream | 3.1 s | 3.0 s |
+| pytest | 34 s | 36 s |
+| signoff core | 12 s | 64 s |
+| Characterisation and signoff, kitref | 35 s | 3.3 min |
 
 ## Tools
 
