@@ -20,8 +20,10 @@ LOWER, UPPER = 0.2, 0.8
 # TIMING (ns)
 START = 0.05  # first edge, which sets the state before the measured one
 PRESET = 0.05 / (UPPER - LOWER)  # ramp of that first edge, a 50 ps slew
+# A pass output at 0.1 pF still lies over 10% from its rail 5 ns after an edge at slow, hence 8 ns.
 HOLD = 8.0  # from the end of the first edge to the measured edge
-SETTLE = 8.0  # after the measured ramp; a pass output at 0.1 pF needs 6 ns at slow
+SETTLE = 8.0  # after the measured ramp
+EDGE = START + PRESET + HOLD  # start of the measured ramp
 
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
 
@@ -120,19 +122,14 @@ def ramp(slew):
     return slew / (UPPER - LOWER)
 
 
-def edge_time(slew):
-    """Start of the measured ramp, in ns."""
-    return START + PRESET + HOLD
-
-
 def stop_time(slew):
-    return edge_time(slew) + ramp(slew) + SETTLE
+    return EDGE + ramp(slew) + SETTLE
 
 
 def source(level_from, level_to, slew, vdd):
     """PWL points of the related pin: an edge to the starting level, then the measured edge back."""
     first, second = vdd * level_from, vdd * level_to
-    begin = edge_time(slew)
+    begin = EDGE
     points = [(0, second), (START, second), (START + PRESET, first), (begin, first), (begin + ramp(slew), second),
               (1000, second)]
     return " ".join(f"{time * 1e-9:.9g} {value:g}" for time, value in points)
@@ -162,7 +159,7 @@ def transient_deck(cell, chosen, netlist, transients, title, count=7):
                     points = f"0 {level:g} 1000 {level:g}"
                 lines.append(f"alter @v{pin.lower()}_{copy}[pwl] = [ {points} ]")
         stop = stop_time(transient.slew)
-        begin = edge_time(transient.slew) - 0.1
+        begin = EDGE - 0.1
         step = max(ramp(transient.slew) / 20, 0.001)
         lines.append(f"tran {step * 1e-9:.6g} {stop * 1e-9:.6g} {begin * 1e-9:.6g} {10 * step * 1e-9:.6g}")
         lines.append(f"wrdata {transient.name}.txt {' '.join(columns(cell, count))}")

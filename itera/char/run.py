@@ -161,7 +161,7 @@ def measure_transient(job, case, slew_index, waves):
     """Points of every output that the case moves along the job's edge, by copy."""
     cell, vdd = job.cell, job.corner.vdd
     slew = deck.SLEWS[slew_index]
-    begin = deck.edge_time(slew) * 1e-9
+    begin = deck.EDGE * 1e-9
     time_axis = waves.time
     stop = time_axis[-1]
     if abs(stop - deck.stop_time(slew) * 1e-9) > 1e-12:
@@ -182,9 +182,10 @@ def measure_transient(job, case, slew_index, waves):
         before = measure.value_at(time_axis, current, begin)
         after = current[-1]
         leak_charge = before * (trigger - begin) + after * (stop - trigger)
-        charges.append(measure.integral(time_axis, current, begin, stop) - leak_charge)
+        charge = measure.integral(time_axis, current, begin, stop)
+        charges.append(charge - leak_charge)
         leaks.append(leak_charge * vdd)
-        energies.append(measure.integral(time_axis, current, begin, stop) * vdd)
+        energies.append(charge * vdd)
     # The rising loads share one fit, since every copy loads its outputs alike. No cell here raises two
     # outputs on one input edge.
     supplied = False
@@ -235,7 +236,7 @@ def simulate(job, name, cases, slews, results):
 
 
 def characterise(job):
-    """Screen every case at five grid points, then fill the grid of the slowest case of each output."""
+    """Screen every case at five grid points, then fill the grid with the cases slowest at any of them."""
     if job.folder.exists():
         shutil.rmtree(job.folder)
     arcs = job.arcs()
@@ -316,7 +317,7 @@ def static(config, chosen, cell, netlist):
                 continue
             waves = measure.read(folder / f"{name}.txt")
             slew = deck.SLEWS[0]
-            begin, stop = deck.edge_time(slew) * 1e-9, waves.time[-1]
+            begin, stop = deck.EDGE * 1e-9, waves.time[-1]
             charge = measure.integral(waves.time, [-value for value in waves[f"i(v{pin.lower()}_0)"]], begin, stop)
             values.append(abs(charge) / chosen.vdd)
         capacitance[pin] = sum(values) / len(values) * 1e12
@@ -329,7 +330,7 @@ def library_name(config, chosen):
     return f"itera_{config}_{chosen.name}"
 
 
-def assemble(cell, netlist, static_result, job_results):
+def assemble(cell, static_result, job_results):
     arcs = {}
     for job, record in job_results:
         for output, tables in record["tables"].items():
@@ -350,7 +351,7 @@ def log_time(label, wall, cpu):
         out.write(f"{label:<40} wall {wall:.2f} s  cpu {cpu:.2f} s\n")
 
 
-def run(config, corner_key, only=None, cores=None, do_extract=True):
+def run(config, corner_key, only=None, cores=None):
     chosen = deck.corner(corner_key)
     names = cells_of(config)
     if only:
@@ -359,8 +360,7 @@ def run(config, corner_key, only=None, cores=None, do_extract=True):
             raise IteraError(f"{unknown[0]} is no characterised cell of signoff/{config}.toml: "
                              f"use {', '.join(names)}")
         names = list(only)
-    if do_extract:
-        extract(config, names)
+    extract(config, names)
     cells = {name: describe(name, EXTRACTED / f"{name}.spice") for name in names}
     jobs = [Job(config, chosen, cell, EXTRACTED / f"{name}.spice", pin, edge)
             for name, cell in cells.items() for pin in cell.inputs for edge in ("rise", "fall")]
@@ -387,11 +387,10 @@ def run(config, corner_key, only=None, cores=None, do_extract=True):
     results = {}
     for name, cell in cells.items():
         own = [(job, record) for job, record in outcomes if job.cell.name == name]
-        results[name] = assemble(cell, EXTRACTED / f"{name}.spice", static_results[name], own)
+        results[name] = assemble(cell, static_results[name], own)
         (FOLDER / config / chosen.key / name / "cell.json").write_text(json.dumps(serial(results[name]), indent=1))
-    every = [name for name in cells_of(config)]
     merged = []
-    for name in every:
+    for name in cells_of(config):
         if name in results:
             merged.append(results[name])
             continue
