@@ -57,7 +57,7 @@ block: cells
 	  NETLIST=flow/core/core_block.v OUT=$(BLOCK) \
 	  $(TIMED) "block core place, route  wall %e s  cpu %U+%S s" openroad -no_init -exit flow/core/block.tcl \
 	  > $(BLOCK)/openroad.log 2>&1 || { tail -20 $(BLOCK)/openroad.log; exit 1; }
-	grep -E "Number of violations|Total wire length =|Design area" $(BLOCK)/openroad.log | sort -u
+	grep -E "Number of violations|Total wire length =|Design area|ANT-000" $(BLOCK)/openroad.log | sort -u
 	$(TIMED) "block core stream        wall %e s  cpu %U+%S s" $(PYTHON) flow/stream.py $(BLOCK)/core_block.def \
 	  $(BLOCK)/core_block.gds --top core_block --map $(KIT_MAP) --cells build/core.gds --lef $(KIT_LEF) $(BLOCK_LEFS)
 

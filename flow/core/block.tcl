@@ -54,6 +54,7 @@ check_placement -verbose
 set_routing_layers -signal Metal2-Metal5
 global_route -verbose
 detailed_route -output_drc $out/route_drc.rpt -verbose 1
+check_antennas -verbose
 check_placement -verbose
 
 # RESULTS

@@ -26,9 +26,10 @@ From `make block` and `signoff run signoff/core.toml` on this machine:
 | Cell area with the taps, fillers left out | 255 um2, 52% of the core |
 | Routed wire length | 249 um (Metal2 78 um, Metal3 171 um) |
 | Detailed routing | 0 violations after the first iteration |
+| OpenROAD antenna check | 0 net and 0 pin violations, against the ANTENNAGATEAREA and ANTENNADIFFAREA of our LEF |
 | OpenROAD run, whole script | 3.0 s wall |
 | signoff routed | DRC clean in the kit's KLayout deck, LVS 119 devices matched, every row cell used as now drawn |
 
 The Metal2 straps of it_xx11 and it_fa21 are listed as OBS in their LEF. They cost this block nothing that shows: the router found access to every pin and finished without a violation. The block is small and sparse, so this says nothing yet about a dense block.
 
-signoff's routed check does not judge the block's timing, antennas or density, and neither does this flow.
+signoff's routed check does not judge the block's timing, antennas or density. The flow runs OpenROAD's antenna check and prints its counts in build/block/core/openroad.log, but nothing fails on them. Timing and density are not checked.
