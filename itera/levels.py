@@ -4,7 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import IteraError, schematic
+from . import IteraError, cells, liberty, schematic
+from .char import logic
 
 # A valid 0 is below this fraction of the supply, a valid 1 above one minus it
 MARGIN = 0.1
@@ -16,16 +17,14 @@ class Function:
     outputs: dict
 
 
-FUNCTIONS = {
-    "it_xx11": Function(("A", "B"), {
-        "X": lambda a, b: a ^ b,
-        "XN": lambda a, b: 1 - (a ^ b),
-    }),
-    "it_fa21": Function(("A", "B", "CI"), {
-        "S": lambda a, b, ci: a ^ b ^ ci,
-        "CO": lambda a, b, ci: (a & b) | (a & ci) | (b & ci),
-    }),
-}
+def function(cell):
+    """Inputs in port order and each output's Liberty function, as the characteriser has them."""
+    ports = [port.name for port in cells.load(cell).ports]
+    outputs = {name: liberty.Function(text) for name, text in logic.logic(cell).outputs.items()}
+    return Function(tuple(logic.inputs(cell, ports)), outputs)
+
+
+FUNCTIONS = {cell: function(cell) for cell in ("it_xx11", "it_fa21")}
 
 DECK = Path(__file__).resolve().parents[1] / "tests" / "cases" / "adder_levels.sp"
 SUBCIRCUITS = ("it_inv_1", "it_xx11", "it_fa21")
@@ -105,7 +104,7 @@ def expectation(cell, pattern):
     function = FUNCTIONS[cell]
     bits = [int(bit) for bit in pattern]
     wanted = dict(zip(function.inputs, bits))
-    wanted |= {name: rule(*bits) for name, rule in function.outputs.items()}
+    wanted |= {name: rule.value(dict(zip(function.inputs, bits))) for name, rule in function.outputs.items()}
     return wanted
 
 

@@ -332,6 +332,113 @@ def cell(library, group):
                 tuple(power))
 
 
+# FUNCTIONS
+class Function:
+    """Liberty's function syntax as a tree of ("pin", name), ("constant", bit), ("not", node) and (operator, nodes).
+
+    Liberty binds XOR tighter than AND, which Verilog does the other way round, so the Verilog writer brackets
+    every mixed operator."""
+
+    def __init__(self, text, pins=None):
+        self.text = text
+        self.pins = pins
+        self.items = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'()&*|+^]|\S", text)
+        self.position = 0
+        self.tree = self.either()
+        if self.position != len(self.items):
+            self.fail(f"unexpected {self.items[self.position]!r}")
+
+    def fail(self, reason):
+        raise IteraError(f"function {self.text!r}: {reason}")
+
+    def peek(self):
+        return self.items[self.position] if self.position < len(self.items) else ""
+
+    def take(self):
+        item = self.peek()
+        self.position += 1
+        return item
+
+    def chain(self, operator, symbols, lower, implicit=False):
+        nodes = [lower()]
+        while self.peek() in symbols or implicit and (self.peek() in ("(", "!") or self.peek()[:1].isalnum()):
+            if self.peek() in symbols:
+                self.take()
+            nodes.append(lower())
+        return nodes[0] if len(nodes) == 1 else (operator, nodes)
+
+    def either(self):
+        return self.chain("|", ("|", "+"), self.both)
+
+    def both(self):
+        return self.chain("&", ("&", "*"), self.differ, implicit=True)
+
+    def differ(self):
+        return self.chain("^", ("^",), self.unary)
+
+    def unary(self):
+        if self.peek() == "!":
+            self.take()
+            return ("not", self.unary())
+        node = self.primary()
+        while self.peek() == "'":
+            self.take()
+            node = ("not", node)
+        return node
+
+    def primary(self):
+        item = self.take()
+        if item == "(":
+            node = self.either()
+            if self.take() != ")":
+                self.fail("a bracket is not closed")
+            return node
+        if item in ("0", "1"):
+            return ("constant", item)
+        if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_\[\]]*", item):
+            if self.pins is not None and item not in self.pins:
+                self.fail(f"{item} is not an input of the cell")
+            return ("pin", item)
+        self.fail(f"unexpected {item or 'end'!r}")
+
+    @property
+    def names(self):
+        return sorted(pins_of(self.tree))
+
+    def value(self, state):
+        """0 or 1 for a state that gives every pin 0 or 1."""
+        return evaluate(self.tree, state)
+
+
+def pins_of(node):
+    kind, body = node
+    if kind == "pin":
+        return {body}
+    if kind == "constant":
+        return set()
+    if kind == "not":
+        return pins_of(body)
+    return set().union(*(pins_of(child) for child in body))
+
+
+def evaluate(node, state):
+    kind, body = node
+    if kind == "pin":
+        if body not in state:
+            raise IteraError(f"no value for pin {body}")
+        return state[body]
+    if kind == "constant":
+        return int(body)
+    if kind == "not":
+        return 1 - evaluate(body, state)
+    values = [evaluate(child, state) for child in body]
+    if kind == "&":
+        return int(all(values))
+    if kind == "|":
+        return int(any(values))
+    return sum(values) % 2
+
+
 # PICKS
 def greatest(groups, kind, point):
     """The greatest entry of one table kind over the groups of one pin pair, with the slew and load it sits at.

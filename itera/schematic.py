@@ -1,8 +1,10 @@
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -121,21 +123,37 @@ def prepare(deck, folder, corner_name, cells, swept=()):
     return folder / deck.name
 
 
-def simulate(deck, folder, corner_name, cells, swept=(), ngspice="ngspice"):
-    """Run one ngspice session on one thread in its own folder; returns what it printed."""
+def batch(folder, deck_name, ngspice="ngspice"):
+    """Run a deck that stands in its run folder in one ngspice session on one thread.
+
+    What ngspice printed goes to the deck's name with .out; returns that text, wall and CPU seconds."""
     binary = shutil.which(ngspice)
     if not binary:
-        raise IteraError(f"'{ngspice}' is not on PATH; the schematic benches need ngspice 45")
-    copied = prepare(deck, folder, corner_name, cells, swept)
+        raise IteraError(f"'{ngspice}' is not on PATH; the benches and the characteriser need ngspice 45")
+    folder = Path(folder)
     environment = dict(os.environ) | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1"}
-    log = copied.with_suffix(".out")
+    log = folder / Path(deck_name).with_suffix(".out").name
+    start = time.monotonic()
     with log.open("w") as out:
-        result = subprocess.run([binary, "-b", copied.name], cwd=copied.parent, env=environment,
-                                stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen([binary, "-b", deck_name], cwd=folder, env=environment, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    wall = time.monotonic() - start
+    code = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise IteraError(f"ngspice stopped with code {result.returncode} on {copied}; see {log}")
-    return text
+    if code != 0:
+        raise IteraError(f"ngspice stopped with code {code} on {folder / deck_name}; see {log}")
+    if re.search(r"^\s*Error", text, re.M | re.I):
+        raise IteraError(f"ngspice reported an error on {folder / deck_name}; see {log}")
+    return text, wall, usage.ru_utime + usage.ru_stime
+
+
+def simulate(deck, folder, corner_name, cells, swept=(), ngspice="ngspice"):
+    """Run one ngspice session on one thread in its own folder; returns what it printed."""
+    if not shutil.which(ngspice):
+        raise IteraError(f"'{ngspice}' is not on PATH; the benches and the characteriser need ngspice 45")
+    copied = prepare(deck, folder, corner_name, cells, swept)
+    return batch(copied.parent, copied.name, ngspice)[0]
 
 
 def main(argv=None):

@@ -45,9 +45,9 @@ def test_carry_follows_a_only_where_b_and_ci_differ():
 
 
 def test_liberty_precedence():
-    assert logic.Expression("A^B&C").value({"A": 1, "B": 1, "C": 0}) == 0
-    assert logic.Expression("A|B&C").value({"A": 1, "B": 0, "C": 0}) == 1
-    assert logic.Expression("(!S*A0)+(S*A1)").value({"S": 1, "A0": 1, "A1": 0}) == 0
+    assert liberty.Function("A^B&C").value({"A": 1, "B": 1, "C": 0}) == 0
+    assert liberty.Function("A|B&C").value({"A": 1, "B": 0, "C": 0}) == 1
+    assert liberty.Function("(!S*A0)+(S*A1)").value({"S": 1, "A0": 1, "A1": 0}) == 0
 
 
 @pytest.mark.parametrize("text, words", [("A&", "unexpected 'end'"), ("(A|B", "bracket is not closed"),
@@ -55,7 +55,7 @@ def test_liberty_precedence():
                                          ("&A", "unexpected '&'")])
 def test_garbled_functions_fail(text, words):
     with pytest.raises(IteraError, match=words):
-        logic.Expression(text)
+        liberty.Function(text)
 
 
 def test_unknown_cell_fails():

@@ -2,7 +2,7 @@ import itertools
 from dataclasses import dataclass
 
 from .. import IteraError
-from ..verilog import Function
+from ..liberty import Function
 
 
 @dataclass(frozen=True)
@@ -28,47 +28,6 @@ def logic(cell):
     return CELLS[cell]
 
 
-class Expression:
-    """A Liberty function, parsed by the Verilog writer's parser, that can be evaluated."""
-
-    def __init__(self, text):
-        self.text = text
-        self.tree = Function(text, None).tree
-        self.names = sorted(pins(self.tree))
-
-    def value(self, state):
-        return evaluate(self.tree, state)
-
-
-def pins(node):
-    kind, body = node
-    if kind == "pin":
-        return {body}
-    if kind == "constant":
-        return set()
-    if kind == "not":
-        return pins(body)
-    return set().union(*(pins(child) for child in body))
-
-
-def evaluate(node, state):
-    kind, body = node
-    if kind == "pin":
-        if body not in state:
-            raise IteraError(f"no value for pin {body}")
-        return state[body]
-    if kind == "constant":
-        return int(body)
-    if kind == "not":
-        return 1 - evaluate(body, state)
-    values = [evaluate(child, state) for child in body]
-    if kind == "&":
-        return int(all(values))
-    if kind == "|":
-        return int(any(values))
-    return sum(values) % 2
-
-
 @dataclass(frozen=True)
 class Case:
     """One way to move an output: the side pins held at state, the related pin moving along edge."""
@@ -80,7 +39,7 @@ def inputs(cell, ports):
     """The cell's input pins in port order."""
     named = set()
     for text in logic(cell).outputs.values():
-        named |= set(Expression(text).names)
+        named |= set(Function(text).names)
     missing = sorted(named - set(ports))
     if missing:
         raise IteraError(f"{cell} has no port {missing[0]}, which its function names")
@@ -89,7 +48,7 @@ def inputs(cell, ports):
 
 def cases(cell, ports, pin, output, edge):
     """Every side state in which the output follows the related pin, with the pin edge that moves it along edge."""
-    function = Expression(logic(cell).outputs[output])
+    function = Function(logic(cell).outputs[output])
     side = [name for name in inputs(cell, ports) if name != pin]
     found = []
     for values in itertools.product((0, 1), repeat=len(side)):

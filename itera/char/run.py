@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import IteraError, kit, schematic
+from ..liberty import Function
 from . import deck, library, logic, measure
 
 EXTRACTED = Path("build") / "extracted"
@@ -121,26 +122,13 @@ def extract(config, names):
 
 # NGSPICE
 
-def ngspice(folder, deck_name, text, log):
-    """One batch session on one thread; returns wall and CPU seconds."""
-    binary = shutil.which("ngspice")
-    if not binary:
-        raise IteraError("'ngspice' is not on PATH")
+def ngspice(folder, deck_name, text):
+    """Write a deck beside the kit's start-up file and run it; returns wall and CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(schematic.spiceinit(), folder / ".spiceinit")
     (folder / deck_name).write_text(text)
-    environment = dict(os.environ) | {"PDK": kit.KIT, "OMP_NUM_THREADS": "1"}
-    start = time.monotonic()
-    with (folder / log).open("w") as out:
-        process = subprocess.Popen([binary, "-b", deck_name], cwd=folder, env=environment, stdout=out,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    wall = time.monotonic() - start
-    text = (folder / log).read_text(errors="replace")
-    if process.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I):
-        raise IteraError(f"ngspice failed on {folder / deck_name}; see {folder / log}")
-    return wall, usage.ru_utime + usage.ru_stime
+    _, wall, cpu = schematic.batch(folder, deck_name)
+    return wall, cpu
 
 
 # MEASUREMENT
@@ -169,7 +157,7 @@ def measure_transient(job, case, slew_index, waves):
     trigger = begin + deck.ramp(slew) * 1e-9 / 2
     moved = {output for output, cases in job.arcs().items() if case in cases}
     state = dict(case.state)
-    functions = {output: logic.Expression(logic.logic(cell.name).outputs[output]) for output in cell.outputs}
+    functions = {output: Function(logic.logic(cell.name).outputs[output]) for output in cell.outputs}
     final = state | {job.pin: 1 if case.edge == "rise" else 0}
     initial = state | {job.pin: 0 if case.edge == "rise" else 1}
     ends = {output: function.value(final) for output, function in functions.items()}
@@ -227,7 +215,7 @@ def simulate(job, name, cases, slews, results):
                   for case in cases for index in slews]
     text = deck.transient_deck(job.cell, job.corner, job.netlist, transients,
                                f"{job.cell.name} {job.pin} to outputs {job.edge} at {job.corner.name}, {name}")
-    times = ngspice(job.folder, f"{name}.sp", text, f"{name}.out")
+    times = ngspice(job.folder, f"{name}.sp", text)
     for case in cases:
         for index in slews:
             waves = measure.read(job.folder / f"{transient_name(case, index)}.txt")
@@ -279,8 +267,7 @@ def static(config, chosen, cell, netlist):
         shutil.rmtree(folder)
     states = logic.states(cell.name, cell.ports)
     wall, cpu = ngspice(folder, "leakage.sp", deck.leakage_deck(cell, chosen, netlist, states,
-                                                                 f"{cell.name} leakage at {chosen.name}"),
-                        "leakage.out")
+                                                                 f"{cell.name} leakage at {chosen.name}"))
     text = (folder / "leakage.out").read_text(errors="replace")
     leakage = []
     for state in states:
@@ -307,8 +294,7 @@ def static(config, chosen, cell, netlist):
                 transients.append(deck.Transient(name, held, pin, edge, deck.SLEWS[0]))
     more_wall, more_cpu = ngspice(folder, "capacitance.sp",
                                   deck.transient_deck(single, chosen, netlist, transients,
-                                                      f"{cell.name} pin capacitance at {chosen.name}", count=1),
-                                  "capacitance.out")
+                                                      f"{cell.name} pin capacitance at {chosen.name}", count=1))
     capacitance = {}
     for pin in cell.inputs:
         values = []
