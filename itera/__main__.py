@@ -32,9 +32,10 @@ def command_check(args):
 
 def command_char(args):
     from .char import run, views
-    path, wall, cpu = run.run(args.config, args.corner, only=args.only, cores=args.cores)
+    path, wall, cpu = run.run(args.config, args.corner, only=args.only, cores=args.cores, vdd=args.vdd)
     print(f"{path}: {wall:.1f} s wall, {cpu / 60:.2f} CPU-minutes")
-    if args.config == "core":
+    # Views come from the corners at their own supplies only
+    if args.config == "core" and run.deck.corner(args.corner, args.vdd) == run.deck.corner(args.corner):
         for written in views.write(args.config):
             print(written)
     return 0
@@ -58,6 +59,7 @@ def main(argv=None):
     three = sub.add_parser("char", help="characterise the extracted cells into build/lib")
     three.add_argument("--corner", required=True, help="a corner of corners/, typ or slow")
     three.add_argument("--only", nargs="+", metavar="CELL")
+    three.add_argument("--vdd", type=float, help="supply in V, 0.8 to 1.5; the corner file's own by default")
     three.add_argument("--config", default="core", help="sign-off configuration whose cells are characterised")
     three.add_argument("--cores", type=int, help="ngspice sessions at once; every core by default")
     args = parser.parse_args(argv)

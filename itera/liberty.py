@@ -1,3 +1,4 @@
+import itertools
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -48,6 +49,26 @@ class Table:
     def where(self, point):
         return self.index_1[point[0]], self.index_2[point[1]]
 
+    def interpolate(self, slew, load):
+        """Bilinear in the index values between the four entries around (slew, load), as a timer reads it."""
+        row, left = bracket(self.index_1, slew, f"slew {slew:g} ns", self.kind), self.index_1
+        column, below = bracket(self.index_2, load, f"load {load:g} pF", self.kind), self.index_2
+        across = (slew - left[row]) / (left[row + 1] - left[row])
+        up = (load - below[column]) / (below[column + 1] - below[column])
+        corner = lambda i, j: self.values[row + i][column + j]
+        return ((1 - across) * (1 - up) * corner(0, 0) + across * (1 - up) * corner(1, 0)
+                + (1 - across) * up * corner(0, 1) + across * up * corner(1, 1))
+
+
+def bracket(index, value, what, kind):
+    """The position of the index entry at or below value, with one entry above it."""
+    if len(index) < 2 or not index[0] <= value <= index[-1]:
+        raise IteraError(f"{what} lies outside the {kind} index {index[0]:g} to {index[-1]:g}")
+    for position in range(len(index) - 1):
+        if value <= index[position + 1]:
+            return position
+    return len(index) - 2
+
 
 @dataclass(frozen=True)
 class Arc:
@@ -57,6 +78,7 @@ class Arc:
     when: str
     type: str
     tables: dict
+    sdf_cond: str = ""
 
 
 @dataclass(frozen=True)
@@ -314,7 +336,7 @@ def cell(library, group):
                     arcs.append(Arc(related, name, timing.attributes.get("timing_sense", ""),
                                     timing.attributes.get("when", ""),
                                     timing.attributes.get("timing_type", "combinational"),
-                                    tables(library, timing)))
+                                    tables(library, timing), timing.attributes.get("sdf_cond", "")))
         for internal in pin.each("internal_power"):
             for name in pin.args:
                 for related in internal.attributes.get("related_pin", "").split() or [""]:
@@ -437,6 +459,24 @@ def evaluate(node, state):
     if kind == "|":
         return int(any(values))
     return sum(values) % 2
+
+
+# CONDITIONS
+def follows(cell, arc):
+    """Fails unless the arc's when names a state of the other inputs in which its output follows its pin."""
+    inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
+    side = [name for name in inputs if name != arc.related]
+    where = f"{cell.name}: {arc.related} to {arc.pin} when {arc.when!r}"
+    condition = Function(arc.when, inputs)
+    if arc.related in condition.names:
+        raise IteraError(f"{where} names its own related pin")
+    function = Function(cell.pins[arc.pin].function, inputs)
+    for values in itertools.product((0, 1), repeat=len(side)):
+        state = dict(zip(side, values))
+        if condition.value(state) and function.value(state | {arc.related: 0}) != function.value(
+                state | {arc.related: 1}):
+            return
+    raise IteraError(f"{where} names no state in which {arc.pin} follows {arc.related}")
 
 
 # PICKS

@@ -27,9 +27,9 @@ def expression(text, pins=None):
 
 
 # SPECIFY
-def delays(cell, related, pin, point):
+def delays(cell, related, pin, point, arcs=None):
     """cell_rise and cell_fall of one pin pair in ns at a grid point, and the slew and load they sit at."""
-    arcs = cell.arcs_between(related, pin)
+    arcs = cell.arcs_between(related, pin) if arcs is None else arcs
     for arc in arcs:
         if arc.type not in liberty.COMBINATIONAL:
             raise IteraError(f"{cell.name}: {related} to {pin} is a {arc.type} arc, which has no Verilog path")
@@ -57,15 +57,30 @@ def specify(cell, point=POINT, inputs=None, outputs=None):
     stated = None
     for pin in outputs:
         for related in inputs:
-            if not cell.arcs_between(related, pin):
+            arcs = cell.arcs_between(related, pin)
+            if not arcs:
                 continue
             rise, fall, place = delays(cell, related, pin, point)
             if place != stated:
                 lines.append(f"    // delays at input slew {number(place[0])} ns and load {number(place[1])} pF")
                 stated = place
-            lines.append(f"    ({related} => {pin}) = ({number(rise)}, {number(fall)});")
+            conditional = [arc for arc in arcs if arc.when]
+            for arc in conditional:
+                liberty.follows(cell, arc)
+                state_rise, state_fall, state_place = delays(cell, related, pin, point, [arc])
+                if state_place != place:
+                    raise IteraError(f"{cell.name}: {related} to {pin} when {arc.when} is on another grid")
+                lines.append(f"    if ({condition(arc)}) ({related} => {pin}) = "
+                             f"({number(state_rise)}, {number(state_fall)});")
+            prefix = "ifnone " if conditional else ""
+            lines.append(f"    {prefix}({related} => {pin}) = ({number(rise)}, {number(fall)});")
     lines.append("  endspecify")
     return lines
+
+
+def condition(arc):
+    """The SDF condition of a state-dependent arc, which a specify path must spell alike to take its delays."""
+    return arc.sdf_cond or expression(arc.when)
 
 
 # MODULE

@@ -1,14 +1,9 @@
-import shutil
-import subprocess
-
 import pytest
 
-from conftest import ROOT
 from itera import IteraError, liberty
 from itera.char import deck, library, logic, measure, run
 
 PS = 1e-12
-LIBRARIES = [ROOT / "lib" / f"itera_core_{corner}.lib" for corner in ("typ_1p20V_25C", "slow_1p08V_125C")]
 
 
 def ramp(points, step=1 * PS):
@@ -65,26 +60,98 @@ def test_unknown_cell_fails():
 
 # SCREEN
 
+def figures(delays, transitions):
+    return list(zip(delays, transitions))
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_the_screen_keeps_the_slowest_case_in_either_order(order):
-    fast = (logic.Case((("B", 0),), "rise"), [10, 20, 30, 40, 25])
-    slow = (logic.Case((("B", 1),), "fall"), [11, 21, 31, 41, 26])
+    fast = (logic.Case((("B", 0),), "rise"), figures([10, 20, 30, 40, 25], [5, 5, 5, 5, 5]))
+    slow = (logic.Case((("B", 1),), "fall"), figures([11, 21, 31, 41, 26], [6, 6, 6, 6, 6]))
     candidates = [(fast, slow)[index] for index in order]
-    assert run.slowest(candidates) == [slow[0]]
+    assert run.kept(candidates) == [slow[0]]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_delay_and_transition_won_by_opposite_states_are_both_kept(order):
+    late = (logic.Case((("B", 0),), "rise"), figures([30, 30, 30, 30, 30], [5, 5, 5, 5, 5]))
+    slow_edge = (logic.Case((("B", 1),), "fall"), figures([10, 10, 10, 10, 10], [9, 9, 9, 9, 9]))
+    found = run.kept([(late, slow_edge)[index] for index in order])
+    assert sorted(found, key=str) == sorted([late[0], slow_edge[0]], key=str)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_a_case_slowest_at_one_point_only_is_kept_too(order):
-    small = (logic.Case((("B", 0),), "rise"), [12, 20, 30, 40, 25])
-    large = (logic.Case((("B", 1),), "fall"), [10, 21, 31, 41, 26])
-    found = run.slowest([(small, large)[index] for index in order])
+    small = (logic.Case((("B", 0),), "rise"), figures([12, 20, 30, 40, 25], [1, 1, 1, 1, 1]))
+    large = (logic.Case((("B", 1),), "fall"), figures([10, 21, 31, 41, 26], [2, 2, 2, 2, 2]))
+    found = run.kept([(small, large)[index] for index in order])
     assert sorted(found, key=str) == sorted([small[0], large[0]], key=str)
 
 
 def test_no_case_to_screen_fails():
     with pytest.raises(IteraError, match="no side state"):
-        run.slowest([])
+        run.kept([])
 
+
+# DEFAULT ARC OVER STATES
+
+def uniform(delay, slew, energy, size=2):
+    return {"delay": [[delay] * size] * size, "slew": [[slew] * size] * size, "energy": [[energy] * size] * size}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_default_arc_takes_delay_and_transition_apart(order):
+    late = uniform(0.300, 0.100, 0.004)
+    slow_edge = uniform(0.120, 0.900, 0.002)
+    merged = run.worst([(late, slow_edge)[index] for index in order])
+    assert merged["delay"][1][1] == 0.300 and merged["slew"][1][1] == 0.900
+    assert merged["energy"][0][0] == pytest.approx(0.003)
+
+
+def test_the_default_arc_picks_entry_by_entry():
+    first = {"delay": [[1, 5]], "slew": [[7, 2]], "energy": [[1, 1]]}
+    second = {"delay": [[4, 2]], "slew": [[3, 8]], "energy": [[3, 3]]}
+    for tables in ([first, second], [second, first]):
+        merged = run.worst(tables)
+        assert merged["delay"] == [[4, 5]] and merged["slew"] == [[7, 8]] and merged["energy"] == [[2, 2]]
+
+
+# EVENTS AND ENERGY SPLIT
+
+def test_every_event_of_the_adder_runs_once():
+    ports = ("A", "B", "CI", "S", "CO", "VDD", "VSS")
+    events = logic.events("it_fa21", ports, "CI")
+    assert len(events) == 8 and len(set(events)) == 8
+    both = logic.Case((("A", 0), ("B", 1)), "rise")
+    assert logic.moves("it_fa21", ports, "CI", both) == {"S": "fall", "CO": "rise"}
+    assert logic.moves("it_fa21", ports, "CI", logic.Case((("A", 0), ("B", 0)), "rise")) == {"S": "rise"}
+
+
+def test_a_two_output_event_books_its_energy_once(tmp_path):
+    """Both outputs of it_fa21 move on CI rise with A=0, B=1: each arc gets half of the event's energy."""
+    ports = ("A", "B", "CI", "S", "CO", "VDD", "VSS")
+    cell = deck.Cell("it_fa21", ports, ("A", "B", "CI"), ("S", "CO"), {"S": (0.001, 0.002), "CO": (0.001, 0.002)},
+                     (0.0186,))
+    job = run.Job("core", deck.corner("typ"), cell, tmp_path / "it_fa21.spice", "CI", "rise")
+    case = logic.Case((("A", 0), ("B", 1)), "rise")
+    begin, stop = deck.EDGE * 1e-9, deck.stop_time(0.0186) * 1e-9
+    ramp = deck.ramp(0.0186) * 1e-9
+    time = [0, begin - 0.1e-9, begin, begin + ramp, begin + ramp + 1e-10, begin + ramp + 2e-10, stop]
+    columns = {"time": time}
+    for copy in range(2):
+        columns[f"v(s_{copy})"] = [1.2, 1.2, 1.2, 1.2, 0.6, 0.0, 0.0]
+        columns[f"v(co_{copy})"] = [0.0, 0.0, 0.0, 0.0, 0.6, 1.2, 1.2]
+        # a 0.2 ns triangle of 2 mA, 0.2 pC alike in both copies, so the supply charges no load
+        columns[f"i(vvdd_{copy})"] = [0, 0, 0, 0, -2e-3, 0, 0]
+    waves = measure.Waves("case", time, columns)
+    points = run.measure_transient(job, case, 0, waves)
+    event = 1.2 * 0.2e-12
+    assert set(points) == {("S", 0), ("S", 1), ("CO", 0), ("CO", 1)}
+    assert points[("S", 0)].energy == pytest.approx(event / 2, rel=1e-6)
+    assert points[("S", 0)].energy + points[("CO", 0)].energy == pytest.approx(event, rel=1e-6)
+
+
+# MEASUREMENT
 
 # MEASUREMENT
 
@@ -186,13 +253,13 @@ def test_the_ramp_is_the_slew_over_the_thresholds():
 
 # LIBERTY
 
-def written(tmp_path):
+def written(tmp_path, states=()):
     table = [[0.01 * (row + 1) + 0.001 * column for column in range(7)] for row in range(7)]
     arc = {"sense": "negative_unate", "rise": {"delay": table, "slew": table, "energy": table},
-           "fall": {"delay": table, "slew": table, "energy": table}}
+           "fall": {"delay": table, "slew": table, "energy": table}, "states": list(states)}
     result = {"name": "it_inv_1", "ports": ("A", "Y", "VDD", "VSS"), "inputs": ("A",), "area": 6.6528,
               "leakage": [((("A", 0),), 40.0), ((("A", 1),), 80.0)], "capacitance": {"A": 0.0033},
-              "loads": {"Y": deck.LOADS}, "arcs": {("A", "Y"): arc}}
+              "slews": deck.SLEWS, "loads": {"Y": deck.LOADS}, "arcs": {("A", "Y"): arc}}
     path = tmp_path / "one.lib"
     path.write_text(library.write("itera_test_typ_1p20V_25C", deck.corner("typ"), [result]))
     return path
@@ -209,21 +276,30 @@ def test_the_written_liberty_reads_back(tmp_path):
     assert arc.tables["cell_rise"].at((2, 5)) == pytest.approx(0.035)
 
 
-def test_opensta_and_yosys_read_our_liberty_without_warning(tmp_path):
-    for path in LIBRARIES:
-        assert path.is_file(), f"no {path}; run make char and make views"
-    assert shutil.which("sta") and shutil.which("yosys"), "sta and yosys must be on PATH"
-    script = tmp_path / "read.tcl"
-    script.write_text("".join(f"read_liberty {path}\n" for path in LIBRARIES))
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and "warning" not in output.lower() and "error" not in output.lower(), output
-    for path in LIBRARIES:
-        result = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
-        output = result.stdout + result.stderr
-        assert result.returncode == 0 and "warning" not in output.lower(), output
+def test_state_dependent_arcs_read_back_with_their_conditions(tmp_path):
+    pass_table = [[0.5] * len(deck.PASS_LOADS)] * len(deck.PASS_SLEWS)
+    tables = {"delay": pass_table, "slew": pass_table, "energy": pass_table}
+    states = [{"when": "!B", "sdf_cond": "B == 1'b0", "sense": "positive_unate", "rise": tables, "fall": tables},
+              {"when": "B", "sdf_cond": "B == 1'b1", "sense": "negative_unate", "rise": tables, "fall": tables}]
+    arc = {"sense": "non_unate", "rise": tables, "fall": tables, "states": states}
+    result = {"name": "it_xx11", "ports": ("A", "B", "X", "XN", "VDD", "VSS"), "inputs": ("A", "B"),
+              "area": 19.958, "leakage": [((("A", 0), ("B", 0)), 50.0)], "capacitance": {"A": 0.004, "B": 0.005},
+              "slews": deck.PASS_SLEWS, "loads": {"X": deck.PASS_LOADS, "XN": deck.PASS_LOADS},
+              "arcs": {("A", "X"): arc}}
+    path = tmp_path / "pass.lib"
+    path.write_text(library.write("itera_test_typ_1p20V_25C", deck.corner("typ"), [result]))
+    cell = liberty.read(path).cell("it_xx11")
+    found = {(arc.when, arc.sdf_cond, arc.sense) for arc in cell.arcs_between("A", "X")}
+    assert found == {("", "", "non_unate"), ("!B", "B == 1'b0", "positive_unate"),
+                     ("B", "B == 1'b1", "negative_unate")}
+    assert {power.when for power in cell.power_between("A", "X")} == {"", "!B", "B"}
+    table = cell.arcs_between("A", "X")[0].tables["cell_rise"]
+    assert (table.index_1, table.index_2) == (deck.PASS_SLEWS, deck.PASS_LOADS)
+
+
+def test_a_grid_with_no_template_fails(tmp_path):
+    with pytest.raises(IteraError, match="no table template for slews"):
+        library.template_name("delay", deck.SLEWS, deck.PASS_LOADS)
 
 
 def test_the_command_refuses_bad_input_in_one_line(built):
@@ -233,5 +309,32 @@ def test_the_command_refuses_bad_input_in_one_line(built):
     assert result.returncode == 1 and result.stderr.startswith("itera: no corner 'nokit'")
     assert len(result.stderr.splitlines()) == 1
     result = itera(["char", "--corner", "typ", "--config", "nokit"], built)
+    assert (result.returncode, result.stderr) == (1, "itera: no sign-off configuration signoff/nokit.toml\n")
+    assert {path: path.read_bytes() for path in (built / "build").rglob("*") if path.is_file()} == kept
+
+
+# SUPPLY
+
+def test_another_supply_names_its_own_corner():
+    chosen = deck.corner("typ", 1.0)
+    assert (chosen.key, chosen.name, chosen.vdd, chosen.temp) == ("typ_1p00V", "typ_1p00V_25C", 1.0, 25)
+    assert chosen.models == deck.corner("typ").models
+    assert run.library_name("core", chosen) == "itera_core_typ_1p00V_25C"
+    assert deck.corner("typ", 1.2) == deck.corner("typ")
+    assert deck.corner("slow", 0.8).name == "slow_0p80V_125C" and deck.corner("slow", 1.5).vdd == 1.5
+
+
+@pytest.mark.parametrize("vdd", [0.79, 1.51])
+def test_a_supply_just_past_the_range_fails(vdd):
+    with pytest.raises(IteraError, match=f"supply {vdd:g} V is outside 0.8 to 1.5 V"):
+        deck.corner("typ", vdd)
+
+
+def test_the_command_takes_a_supply_and_refuses_one_out_of_range(built):
+    from conftest import itera
+    kept = {path: path.read_bytes() for path in (built / "build").rglob("*") if path.is_file()}
+    result = itera(["char", "--corner", "typ", "--vdd", "1.6"], built)
+    assert (result.returncode, result.stderr) == (1, "itera: supply 1.6 V is outside 0.8 to 1.5 V\n")
+    result = itera(["char", "--corner", "typ", "--vdd", "1.2", "--config", "nokit"], built)
     assert (result.returncode, result.stderr) == (1, "itera: no sign-off configuration signoff/nokit.toml\n")
     assert {path: path.read_bytes() for path in (built / "build").rglob("*") if path.is_file()} == kept

@@ -106,3 +106,20 @@ def test_garbled_input_fails_on_one_line(tmp_path, old, new, words):
 def test_row_error_names_its_line(tmp_path):
     path = garbled(tmp_path, '"0.021, 0.037, 0.083"', '"0.021, 0.037"')
     one_line(lambda: liberty.read(path).cell("it_inv_1"), f"{path}:65:")
+
+
+# INTERPOLATION
+def test_interpolation_meets_the_entries_and_the_middle():
+    table = liberty.Table("cell_rise", (0.1, 0.3), (0.01, 0.05), ((1.0, 3.0), (2.0, 8.0)))
+    assert table.interpolate(0.1, 0.01) == pytest.approx(1.0)
+    assert table.interpolate(0.3, 0.05) == pytest.approx(8.0)
+    assert table.interpolate(0.2, 0.03) == pytest.approx((1.0 + 3.0 + 2.0 + 8.0) / 4)
+    assert table.interpolate(0.3, 0.03) == pytest.approx(5.0)    # along the load, not the slew
+    assert table.interpolate(0.2, 0.05) == pytest.approx(5.5)
+
+
+@pytest.mark.parametrize("slew, load, words", [(0.0999, 0.02, "slew 0.0999 ns lies outside"),
+                                               (0.2, 0.0501, "load 0.0501 pF lies outside")])
+def test_interpolation_just_past_the_index_fails(slew, load, words):
+    table = liberty.Table("cell_rise", (0.1, 0.3), (0.01, 0.05), ((1.0, 3.0), (2.0, 8.0)))
+    one_line(lambda: table.interpolate(slew, load), words)

@@ -194,3 +194,29 @@ def test_picture_is_written(tmp_path):
     one_line(lambda: datasheet.picture(tmp_path / "it_box.gds", "it_none", tmp_path / "none.png"),
              "has no cell it_none")
     one_line(lambda: datasheet.picture(tmp_path / "none.gds", "it_box", tmp_path / "none.png"), "no layout")
+
+
+# STATE-DEPENDENT PATHS
+def test_each_state_gets_a_conditional_path_and_the_default_goes_to_ifnone():
+    library = liberty.read(SMALL)
+    cell = library.cell("it_xx11")
+    text = verilog.module("it_xx11", library)
+    for arc in cell.arcs_between("A", "X"):
+        rise, fall = arc.tables["cell_rise"].at(POINT), arc.tables["cell_fall"].at(POINT)
+        condition = verilog.expression(arc.when)
+        assert f"    if ({condition}) (A => X) = ({rise!r}, {fall!r});" in text
+    assert "    ifnone (A => X) = (0.09, 0.07);" in text
+    assert "    ifnone (B => X) = (0.05, 0.052);" in text
+
+
+def test_a_path_takes_the_sdf_condition_as_written(tmp_path):
+    library = liberty.read(garbled(tmp_path, 'when : "!B";', "sdf_cond : \"B == 1'b0\";\n        when : \"!B\";"))
+    assert "    if (B == 1'b0) (A => X) = (" in verilog.module("it_xx11", library)
+
+
+@pytest.mark.parametrize("when, words", [("B&!B", "names no state in which X follows A"),
+                                         ("A&!B", "names its own related pin"),
+                                         ("!D", "D is not an input of the cell")])
+def test_a_condition_the_function_cannot_reach_fails(tmp_path, when, words):
+    library = liberty.read(garbled(tmp_path, 'when : "!B";', f'when : "{when}";'))
+    one_line(lambda: verilog.module("it_xx11", library), words)

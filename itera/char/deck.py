@@ -11,8 +11,11 @@ CORNERS = ROOT / "corners"
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
-# A pass output slows with the load far more than a driven one, so its loads end at 0.1 pF
-PASS_LOADS = (0.001, 0.0078, 0.013, 0.0216, 0.036, 0.06, 0.1)
+# A pass output slows with the load far more than a driven one, so its loads end at 0.1 pF. Its delay bends
+# hardest below 7.8 fF and above 1.26 ns, where the kit's spacing missed by up to 7.6% between points, and its
+# transition follows the input ramp below 0.1 ns, so each of those gaps gets its geometric mean.
+PASS_SLEWS = (0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.78, 2.5074)
+PASS_LOADS = (0.001, 0.0028, 0.0078, 0.013, 0.0216, 0.036, 0.06, 0.1)
 
 # Slew thresholds, as fractions of the supply
 LOWER, UPPER = 0.2, 0.8
@@ -20,7 +23,9 @@ LOWER, UPPER = 0.2, 0.8
 # TIMING (ns)
 START = 0.05  # first edge, which sets the state before the measured one
 PRESET = 0.05 / (UPPER - LOWER)  # ramp of that first edge, a 50 ps slew
-# A pass output at 0.1 pF still lies over 10% from its rail 5 ns after an edge at slow, hence 8 ns.
+# A pass output at 0.1 pF still lies over 10% from its rail 5 ns after an edge at slow, hence 8 ns. A driven
+# output settles sooner, but its leakage is read at the end of the run: it_inv_1 at 0.3 pF lost 12% of its rise
+# energy with 5 ns of settling, so every cell keeps 8 ns.
 HOLD = 8.0  # from the end of the first edge to the measured edge
 SETTLE = 8.0  # after the measured ramp
 EDGE = START + PRESET + HOLD  # start of the measured ramp
@@ -28,16 +33,25 @@ EDGE = START + PRESET + HOLD  # start of the measured ramp
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
 
 
+# Supplies that --vdd accepts, V
+SUPPLIES = (0.8, 1.5)
+
+
 @dataclass(frozen=True)
 class Corner:
-    key: str  # typ or slow
+    key: str  # typ or slow, with the supply where it is not the file's (typ_1p00V)
     name: str
     vdd: float
     temp: float
     models: tuple
 
 
-def corner(key):
+def volts(vdd):
+    return f"{vdd:.2f}".replace(".", "p") + "V"
+
+
+def corner(key, vdd=None):
+    """A corner file's models and temperature, at its own supply or at vdd, named for the supply."""
     path = CORNERS / f"{key}.toml"
     if not path.is_file():
         known = ", ".join(sorted(item.stem for item in CORNERS.glob("*.toml")))
@@ -45,9 +59,17 @@ def corner(key):
     try:
         data = tomllib.loads(path.read_text())
         models = tuple((str(library), str(section)) for library, section in data["models"])
-        return Corner(key, str(data["name"]), float(data["vdd"]), float(data["temp"]), models)
+        chosen = Corner(key, str(data["name"]), float(data["vdd"]), float(data["temp"]), models)
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise IteraError(f"{path} is not a corner file (name, vdd, temp, models): {error}") from None
+    if vdd is None or round(vdd, 2) == round(chosen.vdd, 2):
+        return chosen
+    if not SUPPLIES[0] <= vdd <= SUPPLIES[1]:
+        raise IteraError(f"supply {vdd:g} V is outside {SUPPLIES[0]:g} to {SUPPLIES[1]:g} V")
+    own = volts(chosen.vdd)
+    if own not in chosen.name:
+        raise IteraError(f"{path} names corner {chosen.name}, which does not carry its supply {own}")
+    return Corner(f"{key}_{volts(vdd)}", chosen.name.replace(own, volts(vdd)), round(vdd, 2), chosen.temp, models)
 
 
 def header(title, chosen, netlist):
@@ -65,7 +87,12 @@ class Cell:
     ports: tuple  # subcircuit port order
     inputs: tuple
     outputs: tuple
-    loads: dict  # output -> seven loads in pF
+    loads: dict  # output -> loads in pF, one a copy
+    slews: tuple = SLEWS  # ns
+
+    @property
+    def count(self):
+        return len(next(iter(self.loads.values())))
 
 
 def read_ports(netlist, name):
@@ -96,10 +123,10 @@ def load(cell, output, copy):
     return cell.loads[output][copy]
 
 
-def copies(cell, chosen, count=7):
+def copies(cell, chosen, count=None):
     """Instances, one a load index, each with its own supply and input sources and its own loads."""
     lines = []
-    for copy in range(count):
+    for copy in range(cell.count if count is None else count):
         lines.append(f"x{copy} {' '.join(node(port, copy) for port in cell.ports)} {cell.name}")
         lines.append(f"vvdd_{copy} vdd_{copy} 0 {chosen.vdd:g}")
         for pin in cell.inputs:
@@ -135,7 +162,7 @@ def source(level_from, level_to, slew, vdd):
     return " ".join(f"{time * 1e-9:.9g} {value:g}" for time, value in points)
 
 
-def columns(cell, count=7):
+def columns(cell, count):
     names = []
     for copy in range(count):
         names += [f"v({pin.lower()}_{copy})" for pin in cell.inputs]
@@ -144,7 +171,8 @@ def columns(cell, count=7):
     return names
 
 
-def transient_deck(cell, chosen, netlist, transients, title, count=7):
+def transient_deck(cell, chosen, netlist, transients, title, count=None):
+    count = cell.count if count is None else count
     lines = header(title, chosen, netlist) + copies(cell, chosen, count)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for transient in transients:

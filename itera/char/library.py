@@ -1,3 +1,4 @@
+from .. import IteraError
 from . import deck, logic
 
 UNITS = """  delay_model : table_lookup;
@@ -42,34 +43,65 @@ def numbers(values):
     return ", ".join(f"{value:.6g}" for value in values)
 
 
-def template_name(kind, loads):
-    return f"{kind}_7x7" if tuple(loads) == deck.LOADS else f"{kind}_7x7_pass"
+# Index sets by name suffix
+GRIDS = {"": (deck.SLEWS, deck.LOADS), "_pass": (deck.PASS_SLEWS, deck.PASS_LOADS)}
 
 
-def templates(load_sets):
+def template_name(kind, slews, loads):
+    for suffix, grid in GRIDS.items():
+        if grid == (tuple(slews), tuple(loads)):
+            return f"{kind}_{len(slews)}x{len(loads)}{suffix}"
+    raise IteraError(f"no table template for slews {numbers(slews)} and loads {numbers(loads)}")
+
+
+def templates(grids):
     lines = []
-    for loads in sorted(load_sets, key=lambda item: item != deck.LOADS):
+    for slews, loads in sorted(grids, key=lambda grid: (len(grid[0]), len(grid[1]), grid)):
         for kind, (group, variable) in TABLES.items():
-            lines += [f"  {group} ({template_name(kind, loads)}) {{", f"    variable_1 : {variable};",
-                      "    variable_2 : total_output_net_capacitance;", f"    index_1 (\"{numbers(deck.SLEWS)}\");",
+            lines += [f"  {group} ({template_name(kind, slews, loads)}) {{", f"    variable_1 : {variable};",
+                      "    variable_2 : total_output_net_capacitance;", f"    index_1 (\"{numbers(slews)}\");",
                       f"    index_2 (\"{numbers(loads)}\");", "  }"]
     return lines
 
 
-def table(name, kind, loads, values, indent):
+def table(name, kind, slews, loads, values, indent):
     pad = " " * indent
     rows = ", \\\n".join(f"{pad}    \"{numbers(row)}\"" for row in values)
-    return [f"{pad}{name} ({template_name(kind, loads)}) {{", f"{pad}  index_1 (\"{numbers(deck.SLEWS)}\");",
+    return [f"{pad}{name} ({template_name(kind, slews, loads)}) {{", f"{pad}  index_1 (\"{numbers(slews)}\");",
             f"{pad}  index_2 (\"{numbers(loads)}\");", f"{pad}  values ( \\", rows + " \\", f"{pad}  );", f"{pad}}}"]
+
+
+def timing(pin, arc, slews, loads, condition=None):
+    lines = ["      timing () {", f"        related_pin : \"{pin}\";"]
+    if condition:
+        lines.append(f"        sdf_cond : \"{condition['sdf_cond']}\";")
+    lines += [f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+    if condition:
+        lines.append(f"        when : \"{condition['when']}\";")
+    lines += table("cell_rise", "delay", slews, loads, arc["rise"]["delay"], 8)
+    lines += table("rise_transition", "delay", slews, loads, arc["rise"]["slew"], 8)
+    lines += table("cell_fall", "delay", slews, loads, arc["fall"]["delay"], 8)
+    lines += table("fall_transition", "delay", slews, loads, arc["fall"]["slew"], 8)
+    return lines + ["      }"]
+
+
+def power(pin, arc, slews, loads, condition=None):
+    lines = ["      internal_power () {", f"        related_pin : \"{pin}\";"]
+    if condition:
+        lines.append(f"        when : \"{condition['when']}\";")
+    lines += table("rise_power", "energy", slews, loads, arc["rise"]["energy"], 8)
+    lines += table("fall_power", "energy", slews, loads, arc["fall"]["energy"], 8)
+    return lines + ["      }"]
 
 
 def cell_group(result):
     """Liberty text of one characterised cell.
 
-    result holds name, ports, area, leakage [(state, pW)], capacitance {pin: pF}, loads {output: loads},
-    and arcs {(pin, output): {"rise": tables, "fall": tables}} with delay, slew and energy in ns and pJ."""
+    result holds name, ports, area, leakage [(state, pW)], capacitance {pin: pF}, slews, loads {output: loads},
+    and arcs {(pin, output): arc}. An arc holds sense, the default "rise" and "fall" tables (delay, slew and
+    energy in ns and pJ) and "states", one arc a side state with its when, sdf_cond and sense."""
     name, cell = result["name"], logic.logic(result["name"])
-    leakage = result["leakage"]
+    leakage, slews = result["leakage"], result["slews"]
     lines = [f"  cell ({name}) {{", f"    area : {result['area']:.4f};",
              f"    cell_leakage_power : {sum(value for _, value in leakage) / len(leakage):.6g};"]
     for state, value in leakage:
@@ -81,40 +113,30 @@ def cell_group(result):
             lines += [f"    pin ({port}) {{", "      direction : \"output\";",
                       f"      function : \"{cell.outputs[port]}\";", f"      max_capacitance : {loads[-1]:g};",
                       f"      min_capacitance : {loads[0]:g};"]
-            for pin in result["inputs"]:
-                arc = result["arcs"].get((pin, port))
-                if arc is None:
-                    continue
-                lines += ["      timing () {", f"        related_pin : \"{pin}\";",
-                          f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
-                lines += table("cell_rise", "delay", loads, arc["rise"]["delay"], 8)
-                lines += table("rise_transition", "delay", loads, arc["rise"]["slew"], 8)
-                lines += table("cell_fall", "delay", loads, arc["fall"]["delay"], 8)
-                lines += table("fall_transition", "delay", loads, arc["fall"]["slew"], 8)
-                lines.append("      }")
-            for pin in result["inputs"]:
-                arc = result["arcs"].get((pin, port))
-                if arc is None:
-                    continue
-                lines += ["      internal_power () {", f"        related_pin : \"{pin}\";"]
-                lines += table("rise_power", "energy", loads, arc["rise"]["energy"], 8)
-                lines += table("fall_power", "energy", loads, arc["fall"]["energy"], 8)
-                lines.append("      }")
+            arcs = [(pin, result["arcs"][(pin, port)]) for pin in result["inputs"] if (pin, port) in result["arcs"]]
+            for pin, arc in arcs:
+                lines += timing(pin, arc, slews, loads)
+                for condition in arc["states"]:
+                    lines += timing(pin, condition, slews, loads, condition)
+            for pin, arc in arcs:
+                lines += power(pin, arc, slews, loads)
+                for condition in arc["states"]:
+                    lines += power(pin, condition, slews, loads, condition)
             lines.append("    }")
         elif port in result["inputs"]:
             lines += [f"    pin ({port}) {{", "      direction : \"input\";",
                       f"      capacitance : {result['capacitance'][port]:.6g};",
-                      f"      max_transition : {deck.SLEWS[-1]:g};", "    }"]
+                      f"      max_transition : {slews[-1]:g};", "    }"]
     lines.append("  }")
     return lines
 
 
 def write(library_name, chosen, results):
-    load_sets = {tuple(loads) for result in results for loads in result["loads"].values()}
+    grids = {(tuple(result["slews"]), tuple(loads)) for result in results for loads in result["loads"].values()}
     lines = ["/* Generated by python -m itera char; do not edit. */", f"library ({library_name}) {{"]
     lines += UNITS.format(max_slew=deck.SLEWS[-1], lower=deck.LOWER * 100, upper=deck.UPPER * 100,
                           temp=chosen.temp, vdd=chosen.vdd, corner=chosen.name).splitlines()
-    lines += templates(load_sets)
+    lines += templates(grids)
     for result in results:
         lines += cell_group(result)
     lines.append("}")

@@ -11,6 +11,9 @@ class Logic:
     passed: tuple = ()  # outputs driven through pass devices, which get the smaller load range
 
 
+# Cells with up to this many inputs carry an arc for each side state and are simulated in every state
+CONDITIONAL_INPUTS = 3
+
 # Functions as the Liberty writes them; the kit cells' are the kit Liberty's own strings
 CELLS = {
     "it_inv_1": Logic({"Y": "!A"}),
@@ -62,6 +65,35 @@ def cases(cell, ports, pin, output, edge):
     return found
 
 
+def events(cell, ports, pin):
+    """Every side state in which the pin moves an output, with both edges of the pin."""
+    found = []
+    for output in logic(cell).outputs:
+        for edge in ("rise", "fall"):
+            for case in cases(cell, ports, pin, output, edge):
+                if case not in found:
+                    found.append(case)
+    return sorted(found, key=lambda case: (case.state, case.edge != "rise"))
+
+
+def moves(cell, ports, pin, case):
+    """output -> its edge, for every output that the case moves."""
+    state = dict(case.state)
+    before = state | {pin: 0 if case.edge == "rise" else 1}
+    after = state | {pin: 1 if case.edge == "rise" else 0}
+    found = {}
+    for output, text in logic(cell).outputs.items():
+        function = Function(text)
+        old, new = function.value(before), function.value(after)
+        if old != new:
+            found[output] = "rise" if new > old else "fall"
+    return found
+
+
+def conditional(cell, ports):
+    return len(inputs(cell, ports)) <= CONDITIONAL_INPUTS
+
+
 def sense(cell, ports, pin, output):
     """positive_unate, negative_unate or non_unate, from the function over every side state."""
     edges = {case.edge for case in cases(cell, ports, pin, output, "rise")}
@@ -77,6 +109,21 @@ def sense(cell, ports, pin, output):
 def when(state):
     """A Liberty condition for the pins of a state, e.g. A&!B."""
     return "&".join(name if value else f"!{name}" for name, value in state)
+
+
+def state_sense(cell, ports, pin, output, state):
+    """positive_unate or negative_unate of the output on the pin with the side pins held at state."""
+    function = Function(logic(cell).outputs[output])
+    held = dict(state)
+    low, high = function.value(held | {pin: 0}), function.value(held | {pin: 1})
+    if low == high:
+        raise IteraError(f"{cell}: {output} does not follow {pin} when {when(state)}")
+    return "positive_unate" if high > low else "negative_unate"
+
+
+def sdf_cond(state):
+    """The SDF condition of a state, as the Verilog specify block writes it, e.g. B == 1'b1 && CI == 1'b0."""
+    return " && ".join(f"{name} == 1'b{value}" for name, value in state)
 
 
 def states(cell, ports):

@@ -18,10 +18,6 @@ FOLDER = Path("build") / "char"
 LIBRARIES = Path("build") / "lib"
 TIMES = Path("build") / "times.txt"
 
-# Grid points of the screen: the four corners and the centre
-SCREEN_SLEWS = (0, 3, 6)
-SCREEN_POINTS = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))
-GRID_SLEWS = (1, 2, 4, 5)
 
 
 @dataclass(frozen=True)
@@ -31,30 +27,27 @@ class Job:
     cell: deck.Cell
     netlist: Path
     pin: str
-    edge: str  # of the outputs
+    edge: str  # of the related pin
+    root: Path = FOLDER
 
     @property
     def folder(self):
-        return FOLDER / self.config / self.corner.key / self.cell.name / f"{self.pin}-{self.edge}"
+        return self.root / self.config / self.corner.key / self.cell.name / f"{self.pin}-{self.edge}"
 
-    def arcs(self):
-        """output -> cases that move it along edge when pin moves"""
-        found = {}
-        for output in self.cell.outputs:
-            cases = logic.cases(self.cell.name, self.cell.ports, self.pin, output, self.edge)
-            if cases:
-                found[output] = cases
-        return found
+    def cases(self):
+        """Every side state in which the pin, moving along the job's edge, moves an output."""
+        return [case for case in logic.events(self.cell.name, self.cell.ports, self.pin) if case.edge == self.edge]
 
-    def screened(self):
-        seen = []
-        for cases in self.arcs().values():
-            seen += [case for case in cases if case not in seen]
-        return seen
+    def moves(self, case):
+        return logic.moves(self.cell.name, self.cell.ports, self.pin, case)
+
+    @property
+    def conditional(self):
+        return logic.conditional(self.cell.name, self.cell.ports)
 
     @property
     def cost(self):
-        return devices(self.netlist) * len(self.screened())
+        return devices(self.netlist) * self.cell.count * len(self.cases()) * len(self.cell.slews)
 
 
 def devices(netlist):
@@ -106,8 +99,13 @@ def describe(name, netlist):
     strange = [port for port in ports if port not in (*inputs, *outputs, "VDD", "VSS")]
     if strange:
         raise IteraError(f"{netlist} has port {strange[0]}, which is no input, output, VDD or VSS")
-    loads = {output: deck.PASS_LOADS if output in cell.passed else deck.LOADS for output in outputs}
-    return deck.Cell(name, ports, inputs, outputs, loads)
+    passed = [output for output in outputs if output in cell.passed]
+    if passed and len(passed) != len(outputs):
+        raise IteraError(f"{name} mixes pass and driven outputs, which need load ranges of one length")
+    if passed:
+        return deck.Cell(name, ports, inputs, outputs, {output: deck.PASS_LOADS for output in outputs},
+                         deck.PASS_SLEWS)
+    return deck.Cell(name, ports, inputs, outputs, {output: deck.LOADS for output in outputs})
 
 
 def extract(config, names):
@@ -137,7 +135,7 @@ def ngspice(folder, deck_name, text):
 class Point:
     delay: float  # s
     slew: float  # s
-    energy: float  # J
+    energy: float  # J, the output's share of the event
 
 
 def transient_name(case, slew):
@@ -146,26 +144,30 @@ def transient_name(case, slew):
 
 
 def measure_transient(job, case, slew_index, waves):
-    """Points of every output that the case moves along the job's edge, by copy."""
+    """Points of every output that the case moves, by copy.
+
+    One input edge that moves several outputs is one event, so its energy is split evenly over their arcs: a
+    power tool adds the internal energy of every output that toggles."""
     cell, vdd = job.cell, job.corner.vdd
-    slew = deck.SLEWS[slew_index]
+    slew = cell.slews[slew_index]
     begin = deck.EDGE * 1e-9
     time_axis = waves.time
     stop = time_axis[-1]
     if abs(stop - deck.stop_time(slew) * 1e-9) > 1e-12:
         raise IteraError(f"{waves.source} ends at {stop:g} s, not at the deck's {deck.stop_time(slew) * 1e-9:g} s")
     trigger = begin + deck.ramp(slew) * 1e-9 / 2
-    moved = {output for output, cases in job.arcs().items() if case in cases}
+    moved = job.moves(case)
+    if not moved:
+        raise IteraError(f"{cell.name}: {job.pin} {case.edge} with {logic.when(case.state)} moves no output")
     state = dict(case.state)
     functions = {output: Function(logic.logic(cell.name).outputs[output]) for output in cell.outputs}
     final = state | {job.pin: 1 if case.edge == "rise" else 0}
-    initial = state | {job.pin: 0 if case.edge == "rise" else 1}
     ends = {output: function.value(final) for output, function in functions.items()}
-    rising = [output for output, function in functions.items() if function.value(initial) < ends[output]]
+    rising = [output for output, edge in moved.items() if edge == "rise"]
 
     # supply charge against the rising outputs' loads
     charges, leaks, energies = [], [], []
-    for copy in range(7):
+    for copy in range(cell.count):
         current = [-value for value in waves[f"i(vvdd_{copy})"]]
         before = measure.value_at(time_axis, current, begin)
         after = current[-1]
@@ -174,47 +176,57 @@ def measure_transient(job, case, slew_index, waves):
         charges.append(charge - leak_charge)
         leaks.append(leak_charge * vdd)
         energies.append(charge * vdd)
-    # The rising loads share one fit, since every copy loads its outputs alike. No cell here raises two
-    # outputs on one input edge.
+    # The rising loads share one fit, since every copy loads its outputs alike
     supplied = False
     if rising:
-        rows = [[1.0, sum(deck.load(cell, output, copy) for output in rising) * 1e-12 * vdd] for copy in range(7)]
+        rows = [[1.0, sum(deck.load(cell, output, copy) for output in rising) * 1e-12 * vdd]
+                for copy in range(cell.count)]
         supplied = measure.fit(rows, charges)[1] > 0.5
 
     points = {}
-    for output in sorted(moved):
-        for copy in range(7):
+    for output, edge in sorted(moved.items()):
+        for copy in range(cell.count):
             what = f"{cell.name} {output} (copy {copy}) after {job.pin} {case.edge}s at slew {slew:g} ns"
             trace = waves[f"v({output.lower()}_{copy})"]
             measure.settled(measure.value_at(time_axis, trace, begin), 1 - ends[output], vdd, f"{what}, before the edge,")
             measure.settled(trace[-1], ends[output], vdd, f"{what}, at the end,")
-            delay = measure.delay(time_axis, trace, job.edge, vdd, trigger, stop, what)
-            slope = measure.slew(time_axis, trace, job.edge, vdd, deck.LOWER, deck.UPPER, begin - 1e-9, stop, what)
+            delay = measure.delay(time_axis, trace, edge, vdd, trigger, stop, what)
+            slope = measure.slew(time_axis, trace, edge, vdd, deck.LOWER, deck.UPPER, begin - 1e-9, stop, what)
             energy = energies[copy] - leaks[copy]
             if supplied:
                 energy -= sum(deck.load(cell, other, copy) for other in rising) * 1e-12 * vdd * vdd
-            points[(output, copy)] = Point(delay, slope, energy)
+            points[(output, copy)] = Point(delay, slope, energy / len(moved))
     return points
 
 
-def slowest(candidates):
-    """The cases that are slowest at one screen point or more; candidates are (case, [delay at each point])."""
+def screen_points(cell):
+    """Grid points of the screen: the four corners and the centre."""
+    last_slew, last_load = len(cell.slews) - 1, cell.count - 1
+    return ((0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load), (last_slew // 2, last_load // 2))
+
+
+def kept(candidates):
+    """The cases slowest in delay or largest in transition at one screen point or more.
+
+    candidates are (case, [(delay, transition) at each point])."""
     if not candidates:
         raise IteraError("no side state to choose from")
     found = []
     for point in range(len(candidates[0][1])):
-        case = max(candidates, key=lambda item: item[1][point])[0]
-        if case not in found:
-            found.append(case)
+        for figure in (0, 1):
+            case = max(candidates, key=lambda item: item[1][point][figure])[0]
+            if case not in found:
+                found.append(case)
     return found
 
 
 def simulate(job, name, cases, slews, results):
     """One session over the cases at the slew indices; adds their points to results and returns wall and CPU."""
-    transients = [deck.Transient(transient_name(case, index), case.state, job.pin, case.edge, deck.SLEWS[index])
+    cell = job.cell
+    transients = [deck.Transient(transient_name(case, index), case.state, job.pin, case.edge, cell.slews[index])
                   for case in cases for index in slews]
-    text = deck.transient_deck(job.cell, job.corner, job.netlist, transients,
-                               f"{job.cell.name} {job.pin} to outputs {job.edge} at {job.corner.name}, {name}")
+    text = deck.transient_deck(cell, job.corner, job.netlist, transients,
+                               f"{cell.name} {job.pin} {job.edge} at {job.corner.name}, {name}")
     times = ngspice(job.folder, f"{name}.sp", text)
     for case in cases:
         for index in slews:
@@ -223,38 +235,51 @@ def simulate(job, name, cases, slews, results):
     return times
 
 
+def tables_of(job, case, results):
+    """Delay, transition and energy tables in ns and pJ of every output that the case moves."""
+    cell = job.cell
+    found = {}
+    for output in job.moves(case):
+        point = lambda slew, load: results[(case, slew)][(output, load)]
+        rows = range(len(cell.slews))
+        found[output] = {
+            "delay": [[point(slew, load).delay * 1e9 for load in range(cell.count)] for slew in rows],
+            "slew": [[point(slew, load).slew * 1e9 for load in range(cell.count)] for slew in rows],
+            "energy": [[point(slew, load).energy * 1e12 for load in range(cell.count)] for slew in rows],
+        }
+    return found
+
+
 def characterise(job):
-    """Screen every case at five grid points, then fill the grid with the cases slowest at any of them."""
+    """Every case over the whole grid; a cell with more inputs than conditional arcs allow is screened first."""
     if job.folder.exists():
         shutil.rmtree(job.folder)
-    arcs = job.arcs()
-    screened = job.screened()
+    cases = job.cases()
+    every = range(len(job.cell.slews))
     results = {}
-    wall, cpu = simulate(job, "screen", screened, SCREEN_SLEWS, results)
-
-    chosen = {}
-    for output, cases in arcs.items():
-        candidates = [(case, [results[(case, slew)][(output, load)].delay for slew, load in SCREEN_POINTS])
-                      for case in cases]
-        chosen[output] = slowest(candidates)
-    grid = []
-    for cases in chosen.values():
-        grid += [case for case in cases if case not in grid]
-    more_wall, more_cpu = simulate(job, "grid", grid, GRID_SLEWS, results)
-
-    # each entry from the slowest of the chosen cases at that point
-    tables = {}
-    for output, cases in chosen.items():
-        picked = [[max(cases, key=lambda case: results[(case, slew)][(output, load)].delay) for load in range(7)]
-                  for slew in range(7)]
-        point = lambda slew, load: results[(picked[slew][load], slew)][(output, load)]
-        tables[output] = {
-            "states": [[logic.when(case.state) for case in row] for row in picked],
-            "delay": [[point(slew, load).delay * 1e9 for load in range(7)] for slew in range(7)],
-            "slew": [[point(slew, load).slew * 1e9 for load in range(7)] for slew in range(7)],
-            "energy": [[point(slew, load).energy * 1e12 for load in range(7)] for slew in range(7)],
-        }
-    record = {"tables": tables, "wall": wall + more_wall, "cpu": cpu + more_cpu}
+    if job.conditional:
+        wall, cpu = simulate(job, "grid", cases, every, results)
+        chosen = cases
+    else:
+        points = screen_points(job.cell)
+        screen = sorted({slew for slew, _ in points})
+        wall, cpu = simulate(job, "screen", cases, screen, results)
+        chosen = []
+        for output in job.cell.outputs:
+            for edge in ("rise", "fall"):
+                moving = [case for case in cases if job.moves(case).get(output) == edge]
+                if not moving:
+                    continue
+                candidates = [(case, [(results[(case, slew)][(output, load)].delay,
+                                       results[(case, slew)][(output, load)].slew) for slew, load in points])
+                              for case in moving]
+                chosen += [case for case in kept(candidates) if case not in chosen]
+        more_wall, more_cpu = simulate(job, "grid", chosen, [index for index in every if index not in screen],
+                                       results)
+        wall, cpu = wall + more_wall, cpu + more_cpu
+    record = {"cases": [{"state": [list(pair) for pair in case.state], "edge": case.edge, "moves": job.moves(case),
+                         "tables": tables_of(job, case, results)} for case in chosen],
+              "wall": wall, "cpu": cpu}
     (job.folder / "result.json").write_text(json.dumps(record, indent=1))
     return record
 
@@ -279,7 +304,7 @@ def static(config, chosen, cell, netlist):
 
     # one copy at the least loads, every side state, both edges, the sharpest slew
     single = deck.Cell(cell.name, cell.ports, cell.inputs, cell.outputs,
-                       {output: (loads[0],) * 7 for output, loads in cell.loads.items()})
+                       {output: loads[:1] for output, loads in cell.loads.items()}, cell.slews)
     transients, names = [], {}
     for pin in cell.inputs:
         side = [name for name in cell.inputs if name != pin]
@@ -291,10 +316,10 @@ def static(config, chosen, cell, netlist):
                     continue
                 name = f"cap-{pin}-{transient_name(logic.Case(held, edge), 0)}"
                 names[key] = name
-                transients.append(deck.Transient(name, held, pin, edge, deck.SLEWS[0]))
+                transients.append(deck.Transient(name, held, pin, edge, cell.slews[0]))
     more_wall, more_cpu = ngspice(folder, "capacitance.sp",
                                   deck.transient_deck(single, chosen, netlist, transients,
-                                                      f"{cell.name} pin capacitance at {chosen.name}", count=1))
+                                                      f"{cell.name} pin capacitance at {chosen.name}"))
     capacitance = {}
     for pin in cell.inputs:
         values = []
@@ -302,7 +327,6 @@ def static(config, chosen, cell, netlist):
             if named != pin:
                 continue
             waves = measure.read(folder / f"{name}.txt")
-            slew = deck.SLEWS[0]
             begin, stop = deck.EDGE * 1e-9, waves.time[-1]
             charge = measure.integral(waves.time, [-value for value in waves[f"i(v{pin.lower()}_0)"]], begin, stop)
             values.append(abs(charge) / chosen.vdd)
@@ -316,19 +340,46 @@ def library_name(config, chosen):
     return f"itera_{config}_{chosen.name}"
 
 
+def worst(tables):
+    """The default arc over side states: the largest delay and, apart, the largest transition at each entry, so
+    that no stage is timed with an edge sharper than the cell can give; the mean energy, as a power tool weighs
+    a pin's groups alike."""
+    rows, columns = len(tables[0]["delay"]), len(tables[0]["delay"][0])
+    entry = lambda kind, pick: [[pick([table[kind][row][column] for table in tables]) for column in range(columns)]
+                                for row in range(rows)]
+    return {"delay": entry("delay", max), "slew": entry("slew", max),
+            "energy": entry("energy", lambda values: sum(values) / len(values))}
+
+
 def assemble(cell, static_result, job_results):
-    arcs = {}
+    """Arcs by pin pair: the default tables by output edge, and for a conditional cell one arc a side state."""
+    found = {}
     for job, record in job_results:
-        for output, tables in record["tables"].items():
-            arc = arcs.setdefault((job.pin, output),
-                                  {"sense": logic.sense(cell.name, cell.ports, job.pin, output)})
-            arc[job.edge] = tables
-    missing = [key for key, arc in arcs.items() if "rise" not in arc or "fall" not in arc]
-    if missing:
-        raise IteraError(f"{cell.name} arc {missing[0][0]} to {missing[0][1]} lacks an edge")
+        for item in record["cases"]:
+            state = tuple((pin, value) for pin, value in item["state"])
+            for output, edge in item["moves"].items():
+                found.setdefault((job.pin, output), {}).setdefault(state, {})[edge] = item["tables"][output]
+    # A one-input cell has no side state to name
+    conditional = logic.conditional(cell.name, cell.ports) and len(cell.inputs) > 1
+    arcs = {}
+    for (pin, output), states in found.items():
+        arc = {"sense": logic.sense(cell.name, cell.ports, pin, output), "states": []}
+        for edge in ("rise", "fall"):
+            tables = [edges[edge] for edges in states.values() if edge in edges]
+            if not tables:
+                raise IteraError(f"{cell.name} arc {pin} to {output} lacks an edge")
+            arc[edge] = worst(tables)
+        if conditional:
+            for state, edges in sorted(states.items()):
+                if set(edges) != {"rise", "fall"}:
+                    raise IteraError(f"{cell.name} arc {pin} to {output} when {logic.when(state)} lacks an edge")
+                arc["states"].append({"when": logic.when(state), "sdf_cond": logic.sdf_cond(state),
+                                      "sense": logic.state_sense(cell.name, cell.ports, pin, output, state),
+                                      "rise": edges["rise"], "fall": edges["fall"]})
+        arcs[(pin, output)] = arc
     return {"name": cell.name, "ports": cell.ports, "inputs": cell.inputs, "area": area(cell.name),
             "leakage": static_result["leakage"], "capacitance": static_result["capacitance"],
-            "loads": cell.loads, "arcs": arcs}
+            "slews": cell.slews, "loads": cell.loads, "arcs": arcs}
 
 
 def log_time(label, wall, cpu):
@@ -337,8 +388,8 @@ def log_time(label, wall, cpu):
         out.write(f"{label:<40} wall {wall:.2f} s  cpu {cpu:.2f} s\n")
 
 
-def run(config, corner_key, only=None, cores=None):
-    chosen = deck.corner(corner_key)
+def run(config, corner_key, only=None, cores=None, vdd=None):
+    chosen = deck.corner(corner_key, vdd)
     names = cells_of(config)
     if only:
         unknown = [name for name in only if name not in names]
@@ -382,7 +433,7 @@ def run(config, corner_key, only=None, cores=None):
             continue
         stored = FOLDER / config / chosen.key / name / "cell.json"
         if not stored.is_file():
-            raise IteraError(f"{name} has never been characterised at {corner_key}; run without --only first")
+            raise IteraError(f"{name} has never been characterised at {chosen.key}; run without --only first")
         merged.append(unserial(json.loads(stored.read_text())))
     LIBRARIES.mkdir(parents=True, exist_ok=True)
     path = LIBRARIES / f"{library_name(config, chosen)}.lib"
@@ -395,6 +446,7 @@ def serial(result):
     copy["leakage"] = [[list(map(list, state)), value] for state, value in result["leakage"]]
     copy["arcs"] = [[pin, output, arc] for (pin, output), arc in result["arcs"].items()]
     copy["loads"] = {output: list(loads) for output, loads in result["loads"].items()}
+    copy["slews"] = list(result["slews"])
     return copy
 
 
@@ -403,6 +455,7 @@ def unserial(data):
     data["leakage"] = [(tuple(tuple(pair) for pair in state), value) for state, value in data["leakage"]]
     data["arcs"] = {(pin, output): arc for pin, output, arc in data["arcs"]}
     data["loads"] = {output: tuple(loads) for output, loads in data["loads"].items()}
+    data["slews"] = tuple(data["slews"])
     data["ports"] = tuple(data["ports"])
     data["inputs"] = tuple(data["inputs"])
     return data
