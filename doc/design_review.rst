@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first round of review read the specification and the plan and worked concrete cases through them. A second round added the cases marked R2. Each row gives the failing case, its severity, the fix in the plan or in the design, and the test or run that covers it. Status says whether that test or run is in CI today.
+The first round of review read the specification and the plan and worked concrete cases through them. A second round added the cases marked R2, and a third, after the core routed block, the cases marked R3. Each row gives the failing case, its severity, the fix in the plan or in the design, and the test or run that covers it. Status says whether that test or run is in CI today.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,25 @@ The first round of review read the specification and the plan and worked concret
      - The case holds at a third of the size. A schematic slice (benches/adder16_slice.sp, run by ``make bench NAME=adder16_slice``, 10 vectors at typ, medians of five runs at 10 ps and four at 50 ps on this machine, the 50 ps runs on a copy of the deck with the step changed) took 1.13 ms per transistor-ns at a 10 ps step, which is 127 CPU-minutes a corner for 1000 vectors. At a 50 ps step it took 0.26 ms (29 CPU-minutes), with every sum right and the supply charge 1.03% above the 10 ps run. The workload bench will run at the coarser step, which the plan allows under a 2% change, and its budget is set from this slice.
      - pending row ``spec:proof:adder16_workload``, and the slice deck benches/adder16_slice.sp
      - not built yet (stage 8)
+   * - R3-1
+     - it_fa21's transition tables held the edge of the side state with the largest delay. At typ, 2.5074 ns and 1 fF, CI to S rise was 348 ps in the Liberty against 2512 ps in another legal state, and B to CO and A to S were 3.7 and 3.4 times too sharp, so a stage timed from them saw an edge up to seven times too fast.
+     - major
+     - Cells with up to three inputs are simulated in every side state over the whole grid. The default arc takes the largest delay and, apart, the largest transition at each entry, and one arc a side state with ``when`` and ``sdf_cond`` stands beside it. Cells with more inputs keep the screen, which now keeps the largest-transition state as well. Pass outputs gained index points (doc/characterisation.md, Method).
+     - unit tests of the screen and of the default arc with delay and transition won by opposite states, in both orders (tests/test_char.py); signoff's ``arcs`` over every state-dependent arc at typ and slow; tests/test_char_midpoints.py between the new index points
+     - in CI
+   * - R3-2
+     - A CI edge of it_fa21 that moves S and CO showed the same internal energy on both arcs, so OpenSTA, which adds the internal power of every output that toggles, would count the event twice.
+     - major
+     - The event's energy is split evenly over the arcs of the outputs that switch. The default internal_power group holds the mean over the side states.
+     - tests/test_power.py: OpenSTA's ``report_power`` for one it_fa21 against ngspice on the extracted cell, 81.12 against 81.34 fJ over the 24 one-input changes, and a copy with S's energy doubled that moves the figure by 75%. Over all 56 transitions the two stand 44% apart, a listed miss, because 32 of those vectors move several inputs at once (doc/characterisation.md, Energy)
+     - in CI
+   * - R3-5
+     - The plan asked for a unit test that OpenSTA and Yosys read our Liberty, which signoff's ``liberty`` check already does.
+     - minor
+     - The test is gone. The writer keeps its round trip through itera/liberty.py.
+     - tests/test_char.py, round trip of a written Liberty with and without state-dependent arcs; signoff's ``liberty`` at typ and slow
+     - in CI
+
 
 The reviewers also suspected that Magic's generator defaults (Via1, Metal2 and D, S, G text on every terminal) would disturb LVS and routing. The generator turns them off, and the ``lvs`` items of it_inv_1, it_xx11 and it_fa21 run on the result in CI.
 

@@ -39,17 +39,17 @@ The benches are inv_fo4, adder16_slice and fa21_sizing, fa21_chain from benches/
 
 ## CI budget
 
-Measured in build/times.txt of `.ci/run` on a clean clone with 8 cores, `make test` 177 s wall in all:
+Measured in build/times.txt of `.ci/run` on a clean clone of commit 0f12ed4 with 8 cores, `make test` 565 s wall in all:
 
 | Step | Wall | CPU |
 |---|---|---|
-| Install, Python venv | 6 s | |
-| Cells, core | 0.6 s | 1.2 s |
-| Characterisation, core, typ and slow | 86 s | 9.9 min |
-| Core block, place, route and stream | 3.1 s | 3.0 s |
-| pytest | 34 s | 36 s |
-| signoff core | 12 s | 64 s |
-| Characterisation and signoff, kitref | 35 s | 3.3 min |
+| Install, Python venv | 13 s | |
+| Cells, core | 1.3 s | 2.9 s |
+| Characterisation, core, typ and slow | 296 s | 32.2 min |
+| Core block, place, route and stream | 9.3 s | 8.9 s |
+| pytest | 108 s | 111 s |
+| signoff core | 31 s | 183 s |
+| Characterisation and signoff, kitref | 106 s | 10.0 min |
 
 ## Tools
 

@@ -22,28 +22,77 @@ Each file lists the kit's model sections in the order that signoff's own decks l
 
 - Thresholds are the kit's: delay at 50%, slew from 20% to 80%.
 - The input is a straight ramp from an ideal source whose 20% to 80% time is the table's slew, so the full ramp lasts slew / 0.6.
-- Slews and loads are the kit's 7 x 7 indices. Outputs driven through pass devices (X and XN of it_xx11, S and CO of it_fa21) use a third of the kit's loads, from 1 fF to 0.1 pF, because XN of it_xx11 with 0.1 pF still lay more than 10% from the rail 5 ns after a sharp edge at slow.
-- Before the measured edge the related pin makes the opposite edge and the cell rests 8 ns, so every internal node starts from a driven state. The run ends 8 ns after the measured ramp. An output that does not start and end within 10% of the rail that its function gives is an error.
+- Driven outputs use the kit's 7 x 7 index. Outputs driven through pass devices (X and XN of it_xx11, S and CO of it_fa21) use a 9 x 8 index of their own, shown below, because XN of it_xx11 with 0.1 pF still lay more than 10% from the rail 5 ns after a sharp edge at slow.
+- Before the measured edge the related pin makes the opposite edge and the cell rests 8 ns, so every internal node starts from a driven state. The run ends 8 ns after the measured ramp. An output that does not start and end within 10% of the rail that its function gives is an error. Driven cells keep the same 8 ns: with 5 ns of settling, it_inv_1 at 0.3 pF lost 12% of its rise energy, because leakage is read at the end of the run.
 - The delay ends at the output's last 50% crossing, so a glitch counts until it has settled. A negative delay is written as measured.
-- Seven copies of the cell share one transient, one for each load. Each copy has its own supply and input sources, and every output of a copy carries that copy's load, as signoff's decks load them.
+- One copy of the cell for each load shares a transient. Each copy has its own supply and input sources, and every output of a copy carries that copy's load, as signoff's decks load them.
 - Leakage is the power of every source in each input state, from an operating point.
 - Pin capacitance is the charge that the input source delivers over one edge, divided by the supply, with every output at the smallest load. The Liberty value is the mean over both edges and every side state.
-- Internal energy is the energy from the cell's supply over the event, less leakage, and less C·V² of the rising outputs where the supply charges them. Whether the supply charges a load is read from the seven copies: the supply charge is fitted against the rising load, and a slope above half of V means the supply charged it. Otherwise the load was charged through a pass device from an input, and nothing is subtracted. Energies of pass-gate arcs can be negative, because charge returns to the supply through the pass devices, and they are written as measured.
+
+| Index of pass outputs | Values |
+|---|---|
+| Input slew (ns) | 0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.78, 2.5074 |
+| Load (pF) | 0.001, 0.0028, 0.0078, 0.013, 0.0216, 0.036, 0.06, 0.1 |
+
+With the kit's spacing, CI to CO of it_fa21 interpolated 7.6% (19 ps) fast at 1.885 ns and 4.4 fF at slow and 5.9% at 0.058 ns and 4.4 fF at typ. Pass delays bend hardest below 7.8 fF and above 1.26 ns, and a pass output's transition follows the input ramp below 0.1 ns, so each of those three gaps gets its geometric mean. The slew point at 0.0424 ns was added after tests/test_char_midpoints.py found the typ transition 6% and 9% high at the middle of the 0.0186 to 0.0966 ns cell. That test simulates CI to CO in every side state at the middle of the index cell that holds each of the two points above and compares delay and transition with the Liberty's bilinear interpolation, within signoff's 5% or 2 ps:
+
+| Corner | Middle point | Edge | Delay, Liberty / ngspice (ps) | Transition, Liberty / ngspice (ps) |
+|---|---|---|---|---|
+| typ | 0.0695 ns, 5.3 fF | rise | 48.7 / 50.0 | 102.7 / 100.5 |
+| typ | 0.0695 ns, 5.3 fF | fall | 49.6 / 51.0 | 87.3 / 84.7 |
+| slow | 2.144 ns, 5.3 fF | rise | 278.2 / 285.2 | 2168.0 / 2165.1 |
+| slow | 2.144 ns, 5.3 fF | fall | 281.4 / 288.2 | 2132.7 / 2130.8 |
+
+The delay is the largest over the side states in which CI moves CO, as the default arc holds it. These figures come from a run of that test on the Liberty of `make char` at this change.
 
 ## Side states
 
-An arc's table must be that of its slowest side state, because the Liberty arcs carry no `when`. Every side state in which the output follows the related pin is screened at the grid's four corners and its centre, for each output edge. Each state that is the slowest at one of those five points is then simulated over the whole grid, and every table entry is taken from the slowest of these at that point, with its slew and energy from the same state. A single winning state is not enough for sg13g2_xor2_1, whose slowest state changes across the grid. With one state for the whole grid, six of its arc items failed signoff's check.
+Cells with up to three inputs (it_xx11 and it_fa21, and the kit's sg13g2_xor2_1 and sg13g2_mux2_1 in the kit reference) are simulated in every side state over the whole grid. Their Liberty carries, beside the default arc of each pin pair, one arc for each side state in which the output follows the pin, with `when`, `sdf_cond` and the unateness of that state, as the kit writes sg13g2_xor2_1. The Verilog model gives each such state a conditional specify path (`if (B == 1'b0 && CI == 1'b1) (A => S)`) spelt as its `sdf_cond`, and the default goes to `ifnone`, so SDF annotation and case analysis both see each state's own figures.
 
-Jobs are split by cell, corner, related pin and output edge. Each job is a screening session and a grid session of ngspice in batch mode with one thread, in its own folder under build/char/CONFIG/CORNER/CELL/PIN-EDGE. Jobs start longest first, as many at once as there are cores. Each job's wall and CPU time is added to build/times.txt.
+The default arc takes, entry by entry, the largest delay and, apart from it, the largest transition over the states. The state with the largest delay is often not the one with the largest transition: a state that passes the moving input straight through a transmission gate is quick but follows the input's slow ramp. Before this change the transition came with the slowest state's delay, and at typ, 2.5074 ns and 1 fF, it_fa21 gave these transitions:
+
+| Arc | Before (slowest-delay state) | Now (default arc) | State with the largest transition |
+|---|---|---|---|
+| CI to S, rise | 348 ps | 2512 ps | !A&!B and A&B |
+| A to S, rise | 115.9 ps | 339.1 ps | !B&CI |
+| A to S, fall | 105.9 ps | 364.5 ps | B&!CI |
+| B to CO, rise | 738 ps | 1712 ps | !A&CI |
+
+Cells with more inputs (it_cmp42, five) get the default arc only. Their side states are screened at the four corners and the centre of the grid, and every state that is slowest in delay or largest in transition at one of those points is then simulated over the whole grid. tests/test_char.py holds the screen and the default arc to states that win delay and transition in opposite orders.
+
+Jobs are split by cell, corner, related pin and the pin's edge, so every (state, edge) case runs once, even when it moves two outputs. Each job is one ngspice session in batch mode with one thread, in its own folder under build/char/CONFIG/CORNER/CELL/PIN-EDGE. Jobs start longest first, as many at once as there are cores. Each job's wall and CPU time is added to build/times.txt.
+
+## Energy
+
+Internal energy is the energy from the cell's supply over the event, less leakage, and less C·V² of the rising outputs where the supply charges them. Whether the supply charges a load is read from the copies: the supply charge is fitted against the rising load, and a slope above half of V means the supply charged it. Otherwise the load was charged through a pass device from an input, and nothing is subtracted.
+
+An input edge that moves two outputs (CI moving S and CO of it_fa21, A or B moving X and XN of it_xx11) is one event, and its energy is split evenly over the arcs of the outputs that switch, so their sum is the event's energy. A power tool adds the internal energy of every output that toggles, so the whole event on both arcs would count it twice. The state-dependent groups carry each state's own share. The default group holds the mean over the states, because OpenSTA weighs every internal_power group of a pin alike whatever its `when`.
+
+A negative internal energy means that the event returned more charge to the supply than it drew, beyond leakage and the load. It happens on pass-gate arcs, where the load or an internal node is charged from an input through a pass device and then discharges into the supply. Such values are written as measured.
+
+tests/test_power.py checks the booking with OpenSTA. It simulates the generated Verilog model through a sequence with Icarus, reads the VCD into OpenSTA with our typ Liberty, and compares the internal energy of `report_power` with the internal energy that ngspice gives for the same sequence on the extracted it_fa21, measured as above, at 96.6 ps and 7.8 fF:
+
+| Sequence (tests/cases) | OpenSTA internal | ngspice internal | Bound | With S's energy doubled |
+|---|---|---|---|---|
+| adder_single.txt, 24 one-input changes | 81.12 fJ | 81.34 fJ (-0.3%) | 5% | 141.73 fJ |
+| adder_sequence.txt, all 56 transitions | 135.51 fJ | 243.75 fJ (-44.4%) | 15%, listed miss | 216.32 fJ |
+
+The sequence of all 56 transitions misses its bound and stays in as a listed miss (xfail, strict). Of its vectors, 32 move two or three inputs at once. They draw 162.7 of the 243.75 fJ, and the 12 of them that toggle no output draw 59.5 fJ, which no Liberty group books. Liberty describes one input edge at a time, so this gap belongs to the view and not to the booking. The one-input sequence holds only events that the Liberty describes and agrees within 0.3%. Before the split, with the slowest state's energy on every arc, OpenSTA gave 304.24 fJ for the 56 transitions. In both sequences the copy with S's energy doubled moves OpenSTA's figure by more than 30%, so the comparison would see a double booking.
+
+signoff's arcs check compares one pin's rise plus fall energy of each output with the supplies' energy of a whole input event within a factor of 1.35. It passes on the split Liberty at typ and slow, so no item of it is pending.
+
+## Supply
+
+`python -m itera char --corner typ --vdd 1.0` characterises the corner's models and temperature at another supply and names the Liberty for it (build/lib/itera_core_typ_1p00V_25C.lib). A supply outside 0.8 to 1.5 V is refused. Only typ and slow at their own supplies are committed and signed off, and Verilog and datasheets come from those alone.
 
 ## Kit reference
 
-`make kitref` runs the same code on the kit's sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1. signoff/kitref.toml extracts them from the kit's layout with `parasitics = "c"`, and signoff's `reference` check compares our tables with the kit's Liberty. In `.ci/run` on a clean clone it ended SIGNOFF PASS, with all 157 arc items passing, including those between grid points.
+`make kitref` runs the same code on the kit's sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1, state-dependent arcs included. signoff/kitref.toml extracts them from the kit's layout with `parasitics = "c"`, and signoff's `reference` check compares our tables with the kit's Liberty. With every side state over the grid it ended SIGNOFF PASS, with all 293 arc items passing:
 
-| Corner | Median error of delays and slews against the kit | Bound |
-|---|---|---|
-| typ_1p20V_25C | 2.05% | 10% |
-| slow_1p08V_125C | 1.60% | 10% |
+| Corner | Median error of delays and slews against the kit | Before state-dependent arcs | Bound |
+|---|---|---|---|
+| typ_1p20V_25C | 1.53% | 2.05% | 10% |
+| slow_1p08V_125C | 1.23% | 1.60% | 10% |
 
 ## Results
 
@@ -58,15 +107,17 @@ it_inv_1 is faster than the kit's inverter because its PMOS is 1.30 um against 1
 
 ## Cost
 
-On this machine (8 cores), from build/times.txt of `.ci/run` on a clean clone:
+CPU minutes per cell and corner, from build/times.txt of `.ci/run` on a clean clone on this machine (8 cores). Before is commit 6048df7, with a screen run, jobs split by output edge and the kit's 7 x 7 index on every output. After is commit 0f12ed4, with every side state over the grid, jobs split by the related pin's edge and the 9 x 8 index on pass outputs.
 
-| Run | Wall | CPU |
-|---|---|---|
-| core, typ | 46 s | 5.2 min |
-| core, slow | 44 s | 5.0 min |
-| kitref, typ | 17 s | 1.6 min |
-| kitref, slow | 17 s | 1.7 min |
+| Cell | typ before | typ after | slow before | slow after |
+|---|---|---|---|---|
+| it_inv_1 | 0.11 | 0.09 | 0.10 | 0.09 |
+| it_xx11 | 2.38 | 2.34 | 2.12 | 2.29 |
+| it_fa21 | 11.18 | 13.61 | 10.57 | 13.76 |
+| core, with leakage and capacitance | 13.66 | 16.04 | 12.79 | 16.13 |
+| sg13g2_inv_1 | 0.12 | 0.10 | 0.10 | 0.09 |
+| sg13g2_xor2_1 | 1.58 | 1.57 | 1.33 | 1.53 |
+| sg13g2_mux2_1 | 2.88 | 3.12 | 2.64 | 2.97 |
+| kitref, with leakage and capacitance | 4.58 | 4.78 | 4.07 | 4.59 |
 
-The plan's budget row for characterisation at typ and slow was an estimate of 20 CPU-minutes. The measured figure is 10.2 CPU-minutes for the core and 3.3 for the kit reference. On 2 cores the core's two corners would take about 5 minutes of wall time.
-
-it_fa21 takes two thirds of the core's CPU time, at about 35 s for each of its six jobs.
+The core's two corners take 32.2 CPU-minutes, within the 40 that the plan allows, and 145 and 152 s of wall time. Splitting jobs by the related pin's edge runs each case once where the old split by output edge ran a case twice when it moved two outputs apart, which paid for every state over the grid. The extra index points cost the rest: a pass output's table has 72 entries where the kit's has 49. it_fa21 still takes 85% of the core's time, in six jobs of 111 to 151 s each. On 2 cores the core's two corners would take about 16 minutes of wall time.
