@@ -48,8 +48,7 @@ corners: cells
 KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 KIT_MAP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 BLOCK = build/block/core
-# The site goes first, because a macro naming an unread site draws ODB-0186.
-BLOCK_LEFS = lef/it_site.lef lef/it_inv_1.lef lef/it_xx11.lef lef/it_fa21.lef lef/it_tap.lef lef/it_fill.lef
+BLOCK_LEFS = build/lef/itera_core.lef
 
 block: cells
 	@mkdir -p $(BLOCK)
@@ -72,7 +71,7 @@ signoff:
 	$(TIMED) "signoff run $(BATCH)       wall %e s  cpu %U+%S s" signoff run signoff/$(BATCH).toml
 
 views:
-	cp build/lef/*.lef lef/
+	mkdir -p lef && cp build/lef/itera_core.lef lef/
 	mkdir -p lib && cp build/lib/itera_core_typ_1p20V_25C.lib build/lib/itera_core_slow_1p08V_125C.lib lib/
 	cp build/verilog/*.v verilog/
 

@@ -35,7 +35,8 @@ def draw(cell, folder):
 
 
 def build(names, folder, batch=None, log=print):
-    """Draw the named cells and write build/CELL.gds, build/lef/CELL.lef and, for a batch, build/BATCH.gds."""
+    """Draw the named cells and write build/CELL.gds, build/lef/CELL.lef and, for a batch, build/BATCH.gds and the
+    batch's library LEF."""
     start = time.monotonic()
     chosen = [cells.load(name) for name in names]
     folder.mkdir(parents=True, exist_ok=True)
@@ -51,19 +52,22 @@ def finish(chosen, folder, stage, batch, log, start):
         began = time.monotonic()
         canvas = draw(cell, folder)
         canvas.write(stage / f"{cell.name}.gds")
-        text = lef.write_cell(stage / f"{cell.name}.gds", cell, GENERATOR)
+        macro = lef.cell_lef(stage / f"{cell.name}.gds", cell)
         log(f"{cell.name}: {canvas.width:.2f} x {t.HEIGHT:.2f} um, {time.monotonic() - began:.1f} s")
-        return cell, text
+        return cell, macro
 
     with ThreadPoolExecutor(max_workers=max(1, min(len(chosen), os.cpu_count() or 1))) as pool:
         results = list(pool.map(one, chosen))
 
-    # Every cell is drawn before any file in build/ is replaced.
-    for cell, text in results:
+    # Every cell is drawn before any file in build/ is replaced. A cell's own LEF, with the site, serves a build
+    # with --only, which has no whole batch to make a library of.
+    for cell, macro in results:
         replace(folder / f"{cell.name}.gds", lambda part, cell=cell: os.replace(stage / f"{cell.name}.gds", part))
+        text = lef.write_library([macro], GENERATOR)
         replace(folder / "lef" / f"{cell.name}.lef", lambda part, text=text: part.write_text(text))
-    replace(folder / "lef" / "it_site.lef", lambda part: part.write_text(lef.site_lef(GENERATOR)))
     if batch:
+        text = lef.write_library([macro for _, macro in results], GENERATOR)
+        replace(folder / "lef" / lef.library_name(batch), lambda part: part.write_text(text))
         replace(folder / f"{batch}.gds", lambda part: merge([folder / f"{cell.name}.gds" for cell, _ in results], part))
     log(f"{len(results)} cells in {time.monotonic() - start:.1f} s")
     return [cell.name for cell, _ in results]

@@ -137,10 +137,15 @@ def header(generator):
             "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\n")
 
 
-def site_lef(generator):
-    return (header(generator) + f"SITE {t.SITE}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
-            f"  SIZE {t.SITE_WIDTH:.3f} BY {t.HEIGHT:.3f} ;\nEND {t.SITE}\n\nEND LIBRARY\n")
+def site():
+    return f"SITE {t.SITE}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {t.SITE_WIDTH:.3f} BY {t.HEIGHT:.3f} ;\nEND {t.SITE}\n"
 
 
-def write_cell(gds, cell, generator):
-    return header(generator) + cell_lef(gds, cell) + "\nEND LIBRARY\n"
+def library_name(batch):
+    """The library LEF of a batch: itera.lef for the whole library, itera_BATCH.lef for a part of it."""
+    return "itera.lef" if batch == "itera" else f"itera_{batch}.lef"
+
+
+def write_library(macros, generator):
+    """The site ahead of every macro, so that a reader meets itSite before a macro names it."""
+    return header(generator) + site() + "".join(f"\n{macro}" for macro in macros) + "\nEND LIBRARY\n"

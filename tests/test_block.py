@@ -55,8 +55,7 @@ def stream_args(tmp_path, cells_gds):
     layer_map = kit.root() / "libs.tech" / "klayout" / "tech" / "sg13g2.map"
     definition = ROOT / "build" / "block" / "core" / "core_block.def"
     assert definition.is_file(), f"no {definition}; run make block first"
-    lefs = [tech, *(ROOT / "lef" / f"{name}.lef" for name in ("it_site", "it_inv_1", "it_xx11", "it_fa21", "it_tap",
-                                                             "it_fill"))]
+    lefs = [tech, ROOT / "build" / "lef" / "itera_core.lef"]
     return definition, lefs, layer_map, cells_gds, "core_block", tmp_path / "block.gds"
 
 

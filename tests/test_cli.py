@@ -71,7 +71,7 @@ def test_two_builds_are_identical(tmp_path):
         assert result.returncode == 0, result.stderr
     one, two = snapshot(first), snapshot(second)
     names = {str(path) for path in one}
-    assert {"build/it_inv_1.gds", "build/core.gds", "build/lef/it_inv_1.lef", "build/lef/it_site.lef"} <= names
+    assert {"build/it_inv_1.gds", "build/core.gds", "build/lef/it_inv_1.lef", "build/lef/itera_core.lef"} <= names
     assert one == two
 
 

@@ -2,18 +2,17 @@ import shutil
 import subprocess
 
 from conftest import ROOT
-from itera import kit
+from itera import cells, kit
 
 
 def test_openroad_reads_the_library_cleanly(tmp_path):
     assert shutil.which("openroad"), "openroad is not on PATH"
     tech = kit.root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
-    site = ROOT / "lef" / "it_site.lef"
-    macros = sorted(path for path in (ROOT / "lef").glob("*.lef") if path != site)
+    library = ROOT / "lef" / "itera_core.lef"
 
-    # The site goes ahead of the macros, because a macro naming an unread site draws ODB-0186.
+    # the technology LEF and the library alone, as a user reads them
     script = tmp_path / "read.tcl"
-    script.write_text("".join(f"read_lef {{{path}}}\n" for path in (tech, site, *macros)) +
+    script.write_text("".join(f"read_lef {{{path}}}\n" for path in (tech, library)) +
                       "foreach lib [[ord::get_db] getLibs] {\n"
                       "  foreach master [$lib getMasters] { puts \"MASTER [$master getName] [$master getType]\" }\n"
                       "}\n")
@@ -25,5 +24,5 @@ def test_openroad_reads_the_library_cleanly(tmp_path):
     assert result.returncode == 0 and not complaints, output
 
     masters = dict(line.split()[1:] for line in output.splitlines() if line.startswith("MASTER "))
-    assert sorted(masters) == sorted(path.stem for path in macros), output
+    assert sorted(masters) == sorted(cells.batch("core")), output
     assert masters["it_fill"] == "CORE_SPACER" and masters["it_tap"] == "CORE_WELLTAP"

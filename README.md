@@ -8,7 +8,7 @@ The main job builds the default batch (`core`) into `build/`:
 
     make cells
 
-This writes `build/CELL.gds` for each drawn cell, the merged `build/core.gds`, and `build/lef/`. The test command, which CI runs through `.ci/run`:
+This writes `build/CELL.gds` for each drawn cell, the merged `build/core.gds`, and the library LEF `build/lef/itera_core.lef`, which holds the site itSite ahead of every macro, so a tool reads it after the kit's technology LEF alone. The test command, which CI runs through `.ci/run`:
 
     make test
 
@@ -27,7 +27,7 @@ Other targets:
 | `make corners` | characterises at every corner of corners/, the fast and study corners too |
 | `make block` | places and routes the core block with OpenROAD and streams its GDS (doc/block.md) |
 | `make kitref` | characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 and runs `signoff run signoff/kitref.toml` |
-| `make views` | copies build/lef into lef/, the typ and slow Liberty into lib/ and build/verilog into verilog/ |
+| `make views` | copies the library LEF into lef/, the typ and slow Liberty into lib/ and build/verilog into verilog/ |
 | `make bench NAME=inv_fo4 [CORNER=slow]` | runs one deck in build/benches/NAME (NAME-slow at slow), beside the kit's .spiceinit, on one ngspice thread, and keeps what it printed, with any table read from it, in NAME.out there |
 | `make benches` | every bench at typ, and those that take a corner at slow too, as many at once as there are cores |
 

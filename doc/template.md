@@ -60,7 +60,7 @@ Antenna figures are extracted from the GDS with klayout.db. Activ is split at Ga
 | sg13g2_inv_1 | A | 0.2418 | |
 | sg13g2_inv_1 | Y | | 0.6324 |
 
-The inverter's figures follow from its devices: (0.74 + 1.30) x 0.13 um of gate, and the same widths times a 0.34 um drain. OpenROAD reads the kit's technology LEF, it_site.lef and then the cell LEFs without a warning (`tests/test_openroad_lef.py`). The site must be read first, because a macro that names an unread site gives ODB-0186.
+The inverter's figures follow from its devices: (0.74 + 1.30) x 0.13 um of gate, and the same widths times a 0.34 um drain. The cells' LEF is one library file a configuration (lef/itera_core.lef for the core), with the site ahead of every macro, because a macro that names an unread site gives ODB-0186. OpenROAD reads the kit's technology LEF and then that file alone without a warning (`tests/test_openroad_lef.py`). A build with `--only` also writes build/lef/CELL.lef for each cell it draws, with the site, because it has no whole batch to make a library of. Nothing committed or signed off reads those files.
 
 ## Sizing
 
