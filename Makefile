@@ -88,6 +88,7 @@ benches: venv
 report:
 	@echo "--- signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending || true
 	@echo "--- $(TIMES)"; cat $(TIMES) 2>/dev/null || true
+	@echo "--- budget, $$(nproc) cores"; $(PYTHON) -m itera.budget $(TIMES) || true
 
 clean:
 	rm -rf build

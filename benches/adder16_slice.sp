@@ -126,6 +126,7 @@ set wr_vecnames
 save vdd#branch sum0 sum1 sum2 sum3 sum4 sum5 sum6 sum7 sum8 sum9 sum10 sum11 sum12 sum13 sum14 sum15 carry16
 tran 10p 200n 0 10p
 meas tran supply_charge integ i(vdd) from=0 to=200n
+echo "slice supply_charge=$&supply_charge"
 wrdata adder16_slice.dat v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(carry16)
 .endc
 .end

@@ -23,7 +23,7 @@ foreach w 0.9 1.12 1.2 1.3 1.4 1.5
   meas tran fall trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
   let rise_ps = rise * 1e12
   let fall_ps = fall * 1e12
-  echo "wp=$w rise_ps=$&rise_ps fall_ps=$&fall_ps"
+  echo "fo4 wp=$w rise_ps=$&rise_ps fall_ps=$&fall_ps"
 end
 .endc
 .end

@@ -36,9 +36,22 @@ def level_report(text, folder, corner):
     return levels.table(found) + f"\n{len(found) - wrong} of {len(found)} levels valid and right at {corner}", wrong
 
 
+def fo4_report(text, folder, corner):
+    rows = [row for _, row in sizing.printed_rows(text, str(folder / "inv_fo4.out"), "fo4",
+                                                   ("wp", "rise_ps", "fall_ps"))]
+    lines = [f"{'PMOS um':>7} {'rise ps':>8} {'fall ps':>8}"]
+    lines += [f"{row['wp']:7.2f} {row['rise_ps']:8.1f} {row['fall_ps']:8.1f}" for row in rows]
+    return "\n".join(lines), 0
+
+
+def slice_report(text, folder, corner):
+    [(_, row)] = sizing.printed_rows(text, str(folder / "adder16_slice.out"), "slice", ("supply_charge",))
+    return f"supply charge over 200 ns: {-row['supply_charge'] * 1e12:.3f} pC", 0
+
+
 BENCHES = {
-    "inv_fo4": Bench(DECKS / "inv_fo4.sp", corners=True),
-    "adder16_slice": Bench(DECKS / "adder16_slice.sp"),
+    "inv_fo4": Bench(DECKS / "inv_fo4.sp", corners=True, report=fo4_report),
+    "adder16_slice": Bench(DECKS / "adder16_slice.sp", report=slice_report),
     "fa21_sizing": Bench(sizing.DECK, sizing.SUBCIRCUITS, (sizing.CELL,), True, sizing_report),
     "fa21_chain": Bench(sizing.CHAIN_DECK, sizing.SUBCIRCUITS, (sizing.CELL,), True, chain_report),
     "adder_levels": Bench(levels.DECK, levels.SUBCIRCUITS, (), True, level_report),
@@ -59,7 +72,7 @@ def folder(name, corner):
 
 
 def run(name, corner=None, ngspice="ngspice"):
-    """Simulate one bench in build/benches/NAME (NAME-CORNER away from typ); returns its table or printed text.
+    """Simulate one bench in build/benches/NAME (NAME-CORNER away from typ); returns the table read from it.
 
     What ngspice printed, and the table after it, are kept in NAME.out of the run folder."""
     chosen = bench(name)
@@ -70,8 +83,6 @@ def run(name, corner=None, ngspice="ngspice"):
     schematic.corner(corner)
     where = folder(name, corner)
     text = schematic.simulate(chosen.deck, where, corner, chosen.cells, chosen.swept, ngspice=ngspice)
-    if chosen.report is None:
-        return text
     table, wrong = chosen.report(text, where, corner)
     out = where / f"{chosen.deck.stem}.out"
     with out.open("a") as stream:
@@ -113,8 +124,7 @@ def main(argv=None):
                     continue
                 where = folder(name, corner or "typ") / f"{BENCHES[name].deck.stem}.out"
                 print(f"--- {name} at {corner or 'typ'}: {where}")
-                if BENCHES[name].report is not None:
-                    print(output)
+                print(output)
     except IteraError as error:
         print(f"itera: {error}", file=sys.stderr)
         return 1

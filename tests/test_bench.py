@@ -9,13 +9,19 @@ def folder(tmp_path, monkeypatch):
     return tmp_path / "benches"
 
 
-def test_a_bench_keeps_what_ngspice_printed(folder):
-    text = bench.run("inv_fo4")
-    out = folder / "inv_fo4" / "inv_fo4.out"
-    assert out.read_text() == text
+def test_a_bench_keeps_what_ngspice_printed_and_the_table_read_from_it(folder):
+    table = bench.run("inv_fo4")
+    out = (folder / "inv_fo4" / "inv_fo4.out").read_text()
+    assert out.endswith(f"\n{table}\n")
     assert (folder / "inv_fo4" / ".spiceinit").is_file()
-    rows = [line for line in text.splitlines() if line.startswith("wp=1.3 ")]
-    assert len(rows) == 1
+    assert len([line for line in out.splitlines() if line.startswith("fo4 wp=1.3 ")]) == 1
+    rows = [line.split() for line in table.splitlines()[1:]]
+    assert [row[0] for row in rows] == ["0.90", "1.12", "1.20", "1.30", "1.40", "1.50"]
+
+
+def test_a_bench_that_printed_no_row_fails(folder, monkeypatch):
+    with pytest.raises(IteraError, match="has no fo4 line"):
+        bench.fo4_report("wp=1.3 rise_ps=46.8 fall_ps=46.7\n", folder, "typ")
 
 
 def test_a_corner_away_from_typ_has_its_own_folder(folder):

@@ -1,0 +1,60 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from . import IteraError
+
+LINE = re.compile(r"^(?P<label>\S.*?)\s+wall (?P<wall>[\d.]+) s\s+cpu (?P<user>[\d.]+)(?:\+(?P<system>[\d.]+))? s\s*$")
+
+
+def read(path):
+    """(label, wall s, CPU s) of every line of build/times.txt, in order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise IteraError(f"cannot read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise IteraError(f"{path} line {number} is not 'LABEL wall N s cpu N[+N] s': {line.strip()}")
+        cpu = float(match["user"]) + float(match["system"] or 0)
+        rows.append((match["label"], float(match["wall"]), cpu))
+    if not rows:
+        raise IteraError(f"{path} holds no timed step")
+    return rows
+
+
+def steps(rows):
+    """The rows of the budget: a characterisation run by its total line, its jobs left out; the rest as they are."""
+    return [row for row in rows if not row[0].startswith("char ") or row[0].endswith(" total")]
+
+
+def table(rows):
+    chosen = steps(rows)
+    lines = ["| Step | Wall | CPU |", "|---|---|---|"]
+    for label, wall, cpu in chosen:
+        lines.append(f"| {label} | {wall:.0f} s | {cpu / 60:.1f} min |")
+    wall, cpu = sum(row[1] for row in chosen), sum(row[2] for row in chosen)
+    lines.append(f"| all steps | {wall:.0f} s | {cpu / 60:.1f} min |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m itera.budget", description="the CI budget from build/times.txt")
+    parser.add_argument("times", nargs="?", type=Path, default=Path("build") / "times.txt")
+    args = parser.parse_args(argv)
+    try:
+        print(table(read(args.times)))
+    except IteraError as error:
+        print(f"itera: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
