@@ -23,15 +23,18 @@ Other targets:
 
 | Command | Does |
 |---|---|
-| `make char` | characterises the core cells at typ and slow into build/lib, with Verilog and datasheets (doc/characterisation.md) |
+| `make check` | builds the core cells and runs signoff's drc, abutment, lvs, lef and original on them (`python -m itera check`) |
+| `make char` | characterises the core cells at typ and slow into build/lib, with Verilog and datasheets (doc/characterisation.md); `python -m itera char --corner typ --vdd 1.0` characterises at another supply |
 | `make corners` | characterises at every corner of corners/, the fast and study corners too |
 | `make block` | places and routes the core block with OpenROAD and streams its GDS (doc/block.md) |
 | `make kitref` | characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 and runs `signoff run signoff/kitref.toml` |
 | `make views` | copies the library LEF into lef/, the typ and slow Liberty into lib/ and build/verilog into verilog/ |
-| `make bench NAME=inv_fo4 [CORNER=slow]` | runs one deck in build/benches/NAME (NAME-slow at slow), beside the kit's .spiceinit, on one ngspice thread, and keeps what it printed, with any table read from it, in NAME.out there |
+| `make bench NAME=inv_fo4 [CORNER=slow]` | runs one deck in build/benches/NAME (NAME-slow at slow), beside the kit's .spiceinit, on one ngspice thread, prints the table read from its output, and keeps both in NAME.out there |
 | `make benches` | every bench at typ, and those that take a corner at slow too, as many at once as there are cores |
 
 The benches are inv_fo4, adder16_slice and fa21_sizing, fa21_chain from benches/, and adder_levels from tests/cases/.
+
+The library is for structural instantiation, and is no synthesis target. Yosys's `abc -liberty lib/itera_core_typ_1p20V_25C.lib` stops with "ABC failed" on a two-gate design, and ABC's `read_lib` finds no buffer, no AND2, NAND2, OR2 or NOR2, and two multi-output cells (it_xx11 and it_fa21). Blocks are written as structural Verilog netlists of the cells (flow/core/core_block.v).
 
 ## Sign-off
 
