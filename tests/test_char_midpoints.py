@@ -57,20 +57,13 @@ def within(table_value, simulated):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_delay_between_the_new_index_points(between, edge):
+@pytest.mark.parametrize("table_name, figure", [("cell_{edge}", "delay"), ("{edge}_transition", "slew")])
+def test_between_the_new_index_points(between, edge, table_name, figure):
     key, slew, load, found, default = between
-    simulated = max(point.delay for point in found[edge]) * 1e9
-    table = default.tables[f"cell_{edge}"].interpolate(slew, load)
-    assert within(table, simulated), (f"{key}: CI to CO {edge} at {slew:.4g} ns, {load * 1e3:.3g} fF: "
-                                      f"Liberty {table * 1e3:.1f} ps, ngspice {simulated * 1e3:.1f} ps")
-
-
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_transition_between_the_new_index_points(between, edge):
-    key, slew, load, found, default = between
-    simulated = max(point.slew for point in found[edge]) * 1e9
-    table = default.tables[f"{edge}_transition"].interpolate(slew, load)
-    assert within(table, simulated), (f"{key}: CI to CO {edge} transition at {slew:.4g} ns, {load * 1e3:.3g} fF: "
+    simulated = max(getattr(point, figure) for point in found[edge]) * 1e9
+    name = table_name.format(edge=edge)
+    table = default.tables[name].interpolate(slew, load)
+    assert within(table, simulated), (f"{key}: CI to CO {name} at {slew:.4g} ns, {load * 1e3:.3g} fF: "
                                       f"Liberty {table * 1e3:.1f} ps, ngspice {simulated * 1e3:.1f} ps")
 
 
