@@ -74,6 +74,7 @@ views:
 	mkdir -p lef && cp build/lef/itera_core.lef lef/
 	mkdir -p lib && cp build/lib/itera_core_typ_1p20V_25C.lib build/lib/itera_core_slow_1p08V_125C.lib lib/
 	cp build/verilog/*.v verilog/
+	mkdir -p datasheets && cp build/datasheets/*.md build/datasheets/*.png datasheets/
 
 # BENCHES
 bench: venv

@@ -1,24 +1,151 @@
+import math
 import os
+import re
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 from . import IteraError, liberty, verilog
 from .kit import LAYERS, root
 
-POINT = verilog.POINT
-WIDTH = 800             # picture width in pixels
-MARGIN = 0.2            # um around the cell in the picture
-SHOWN = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Via1", "Metal2", "NWell", "pSD", "prBoundary",
-         "Metal1.text")
+SLEW = 0.0966           # ns, held by the kit's 7 x 7 index and the pass outputs' 9 x 8
+LOAD = 0.0078           # pF, each table is read at its smallest load at or above this
+DIRECTIONS = ("input", "output")
+EDGES = ("rise", "fall")
+GENERATOR = "python -m itera char"
+
 DESCRIPTIONS = {
-    "it_inv_1": "Inverter, one unit of drive",
-    "it_xx11": "Exclusive OR and its complement, eleven transistors",
-    "it_fa21": "Full adder, hybrid transmission-gate style, 21 transistors",
-    "it_tap": "Well tie column, no logic",
-    "it_fill": "Filler with rails and tap stripes, no logic",
+    "it_inv_1": "Inverter, one unit of drive.",
+    "it_xx11": "Exclusive OR and its complement from one cell of eleven transistors.",
+    "it_fa21": "Full adder in hybrid transmission-gate style, 21 transistors.",
+    "it_tap": "Well tie column. It has no logic.",
+    "it_fill": "Filler. It has no logic.",
 }
-DIRECTIONS = ("input", "output", "inout")
+PURPOSES = {
+    "it_tap": ["Every cell carries a ptap stripe under VSS and an ntap stripe under VDD, so a row needs no tap "
+               "cells to meet the latch-up rules. it_tap adds a full-height tie column for rows that want denser "
+               "ties: a ptap column from the VSS stripe up to 0.24 um below NWell and an ntap column from 0.24 um "
+               "inside NWell up to the VDD stripe, each with four contacts and a Metal1 strap to its rail.",
+               "It leaves out the pSD band, so a neighbour's pSD ends at the shared side."],
+    "it_fill": ["it_fill closes gaps in a row. It carries the rails, both tap stripes, NWell and the pSD band, so "
+                "the guard ring and both wells stay continuous across the gap."],
+}
+
+# KIT COMPARISON
+KIT_LEF = Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+KIT_CELLS = {           # kit cells doing the same job, with their count
+    "it_inv_1": (("sg13g2_inv_1", 1),),
+    "it_xx11": (("sg13g2_xor2_1", 1), ("sg13g2_xnor2_1", 1)),
+    "it_fa21": (("sg13g2_xor2_1", 2), ("sg13g2_mux2_1", 1)),
+    "it_tap": (),
+    "it_fill": (("sg13g2_fill_1", 1),),
+}
+KIT_NOTES = {
+    "it_inv_1": "The kit's cell of the same function is sg13g2_inv_1.",
+    "it_xx11": "The kit has no cell with both outputs. X is set against sg13g2_xor2_1 and XN against "
+               "sg13g2_xnor2_1.",
+    "it_fa21": "The kit has no full adder. Its nearest equivalent is two sg13g2_xor2_1 for S and one "
+               "sg13g2_mux2_1 for CO, which selects CI or A by A ^ B.",
+    "it_tap": "The kit has no well tap cell (no macro of CLASS CORE WELLTAP in sg13g2_stdcell.lef).",
+    "it_fill": "The kit's narrowest filler is sg13g2_fill_1.",
+}
+
+# PICTURE
+SCALE = 100             # pixels per um
+MARGIN = 0.2            # um around the drawing
+SHOWN = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Via1", "Metal2", "NWell", "pSD", "prBoundary")
+TEXT = 0.22             # um, height of a capital in the pin names
+PAD = 0.04              # um, white space around a name
+GAP = 0.12              # um, least space between two names
+BAR = 1.0               # um, length of the scale bar
+INK, PAPER = (1000, 0), (1000, 1)   # scratch layers for the pin names, outside the kit's map
+
+
+# KIT
+def kit_lef():
+    return root() / KIT_LEF
+
+
+def kit_sizes(path):
+    """Width and height in um of every macro of a LEF."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise IteraError(f"cannot read kit LEF {path}: {error.strerror}") from None
+    sizes = {}
+    for name, body in re.findall(r"^MACRO\s+(\S+)\s*\n(.*?)^END\s+\1\s*$", text, re.MULTILINE | re.DOTALL):
+        found = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", body, re.MULTILINE)
+        if found is None:
+            raise IteraError(f"{path}: macro {name} has no SIZE")
+        sizes[name] = (float(found[1]), float(found[2]))
+    if not sizes:
+        raise IteraError(f"{path} holds no macro")
+    return sizes
+
+
+def comparison(cell_name, width, height, area, kit_path):
+    """The area table of a cell beside the kit cells that do its job."""
+    if cell_name not in KIT_CELLS:
+        raise IteraError(f"{cell_name} has no entry in the kit comparison")
+    sizes = kit_sizes(kit_path)
+    lines = [KIT_NOTES[cell_name], "",
+             row(["Cell", "Width (um)", "Height (um)", "Area (um2)"]), row(["---"] * 4),
+             row([cell_name, f"{width:.2f}", f"{height:.2f}", f"{area:.4f}"])]
+    total = 0.0
+    for name, count in KIT_CELLS[cell_name]:
+        if name not in sizes:
+            raise IteraError(f"{kit_path} has no macro {name}")
+        kit_width, kit_height = sizes[name]
+        total += count * kit_width * kit_height
+        label = name if count == 1 else f"{count} x {name}"
+        lines.append(row([label, f"{kit_width:.2f}", f"{kit_height:.2f}", f"{count * kit_width * kit_height:.4f}"]))
+    if len(KIT_CELLS[cell_name]) > 1:
+        lines.append(row(["Kit cells together", "", "", f"{total:.4f}"]))
+    return lines + [""]
+
+
+# LAYOUT
+def read_layout(gds_path, cell_name):
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        raise IteraError(f"no layout {gds_path}")
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    top = layout.cell(cell_name)
+    if top is None:
+        raise IteraError(f"{gds_path} has no cell {cell_name}")
+    return layout, top
+
+
+def shapes(layout, top, key):
+    index = layout.find_layer(*LAYERS[key])
+    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+
+
+def outline(layout, top, source):
+    """Width and height of the cell's prBoundary in um."""
+    box = shapes(layout, top, "prBoundary").bbox().to_dtype(layout.dbu)
+    if box.empty():
+        raise IteraError(f"{source}: {top.name} has no prBoundary")
+    return box.width(), box.height()
+
+
+def pins(layout, top, source):
+    """Each pin name with the Metal1 pin polygon that its label sits on, in label order."""
+    found = []
+    texts = layout.find_layer(*LAYERS["Metal1.text"])
+    shapes_of_pins = shapes(layout, top, "Metal1.pin")
+    for shape in ([] if texts is None else top.shapes(texts).each()):
+        if not shape.is_text():
+            continue
+        point = shape.text.trans.disp
+        under = [polygon for polygon in shapes_of_pins.each() if polygon.inside(point)]
+        if not under:
+            raise IteraError(f"{source}: the label {shape.text.string} is on no Metal1 pin shape")
+        found.append((shape.text.string, point, under[0]))
+    return found
 
 
 # FIGURES
@@ -39,143 +166,288 @@ def pairs(cell):
     return sorted(found, key=lambda pair: (names.index(pair[1]), names.index(pair[0])))
 
 
-def read(cells, corners, related, pin, kind, groups):
-    """One table kind of a pin pair at every corner, with the slew and load it sits at, or None where no corner
-    has that table (an arc with one output edge)."""
-    picks = [liberty.greatest(groups(cells[corner], related, pin), kind, POINT) for corner in corners]
-    if not any(picks):
-        return None, None
-    values, place = [], None
-    for corner, found in zip(corners, picks):
-        if found is None:
-            raise IteraError(f"{cells[corner].name} at {corner} has no {kind} table from {related} to {pin}")
-        if place is not None and found[1] != place:
-            raise IteraError(f"{cells[corner].name}: the {kind} grid of {related} to {pin} differs between corners")
-        values.append(found[0])
-        place = found[1]
-    return values, place
+def point(table):
+    """Grid indices of the stated entry: slew SLEW and the smallest load at or above LOAD."""
+    if table.axes and (table.axes[0] not in liberty.SLEW or table.axes[1] not in liberty.LOAD):
+        raise IteraError(f"a {table.kind} table is indexed by {' and '.join(table.axes)}, not input slew and load")
+    slews = [index for index, value in enumerate(table.index_1) if math.isclose(value, SLEW, rel_tol=1e-6)]
+    loads = [index for index, value in enumerate(table.index_2) if value >= LOAD * (1 - 1e-6)]
+    if not slews:
+        raise IteraError(f"a {table.kind} table has no input slew of {SLEW * 1e3:g} ps")
+    if not loads:
+        raise IteraError(f"a {table.kind} table has no load of {LOAD * 1e3:g} fF or more")
+    return slews[0], loads[0]
 
 
-def span(library, lower, upper):
-    """Thresholds in percent as the Liberty states them, for the text above the timing table."""
-    low, high = (library.root.attributes.get(key) for key in (lower, upper))
-    return f" ({low}% to {high}%)" if low and high else ""
+def default(groups, kind, where):
+    """The one table of a kind in the groups without when, or None."""
+    found = [group.tables[kind] for group in groups if not group.when and kind in group.tables]
+    if len(found) > 1:
+        raise IteraError(f"{where} has {len(found)} default {kind} tables")
+    return found[0] if found else None
 
 
+def read_entry(cell, corner, related, pin, kind, groups):
+    """The stated entry of a default table with the slew and load it sits at, or None if there is no table."""
+    where = f"{cell.name} at {corner}, {related} to {pin}"
+    table = default(groups, kind, where)
+    if table is None:
+        return None
+    place = point(table)
+    return table.at(place), table.where(place)
+
+
+def arc_rows(cells, corners):
+    """Per default arc and output edge: slew, load and each corner's delay, transition and energy."""
+    first = cells[corners[0]]
+    rows = []
+    for related, pin in pairs(first):
+        for corner in corners:
+            if not [arc for arc in cells[corner].arcs_between(related, pin) if not arc.when]:
+                raise IteraError(f"{first.name} at {corner}: {related} to {pin} has no arc without when")
+        for edge in EDGES:
+            figures, place = {}, None
+            for kind in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
+                values = []
+                for corner in corners:
+                    groups = cells[corner].power_between if kind.endswith("power") else cells[corner].arcs_between
+                    found = read_entry(cells[corner], corner, related, pin, kind, groups(related, pin))
+                    if found is None:
+                        values.append(None)
+                        continue
+                    if place is not None and found[1] != place:
+                        raise IteraError(f"{first.name}: {kind} of {related} to {pin} at {corner} sits at another "
+                                         "slew or load")
+                    place = found[1]
+                    values.append(found[0])
+                figures[kind.replace(f"_{edge}", "").replace(f"{edge}_", "")] = values
+            if all(value is None for value in figures["cell"]):
+                continue
+            for kind in ("cell", "transition"):
+                if None in figures[kind]:
+                    raise IteraError(f"{first.name}: {related} to {pin} lacks a default {kind} table for the "
+                                     f"{edge} edge at some corner")
+            rows.append((related, pin, edge, place, figures))
+    return rows
+
+
+# TEXT
 def figure(value, digits):
     return "" if value is None else f"{value:.{digits}f}"
 
 
 def row(items):
-    return "| " + " | ".join(items) + " |"
+    return "| " + " | ".join(item.replace("|", "\\|") for item in items) + " |"
 
 
-# PAGE
-def page(cell_name, libraries, picture_path):
+def join(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def thresholds(library):
+    keys = ("input_threshold_pct_rise", "output_threshold_pct_rise", "slew_lower_threshold_pct_rise",
+            "slew_upper_threshold_pct_rise")
+    values = [library.root.attributes.get(key) for key in keys]
+    if None in values:
+        raise IteraError(f"{library.source} lacks one of {', '.join(keys)}")
+    return (f"Delay is taken from {values[0]}% of the input swing to {values[1]}% of the output swing, and "
+            f"transition from {values[2]}% to {values[3]}% of the output swing.")
+
+
+def corner_table(libraries):
+    lines = ["## Corners", "",
+             "Pin, timing, energy and leakage figures are read from the Liberty of each corner.", "",
+             row(["Corner", "Liberty", "Supply (V)", "Temperature (C)"]), row(["---"] * 4)]
+    for corner, library in libraries.items():
+        if library.voltage is None or library.temperature is None:
+            raise IteraError(f"{library.source} has no nom_voltage or nom_temperature")
+        lines.append(row([corner, library.name, f"{library.voltage:.2f}", f"{library.temperature:g}"]))
+    return lines + [""]
+
+
+# PAGES
+def page(cell_name, libraries, gds_path, picture_path, kit_path):
+    """The datasheet of a cell with a Liberty, as Markdown."""
     if not libraries:
-        raise IteraError(f"datasheet of {cell_name} needs at least one Liberty")
+        raise IteraError(f"the datasheet of {cell_name} needs a Liberty")
     corners = list(libraries)
     cells = {corner: library.cell(cell_name) for corner, library in libraries.items()}
     first, library = cells[corners[0]], libraries[corners[0]]
     picture_path = Path(picture_path)
     if not picture_path.is_file():
         raise IteraError(f"no layout picture {picture_path}")
-    areas = {cell.area for cell in cells.values()}
-    if len(areas) != 1:
-        raise IteraError(f"{cell_name} has a different area at each corner")
+    layout, top = read_layout(gds_path, cell_name)
+    width, height = outline(layout, top, gds_path)
+    for corner, cell in cells.items():
+        if abs(cell.area - width * height) > 1e-4:
+            raise IteraError(f"{cell_name} covers {cell.area:g} um2 at {corner} but {width * height:.4f} um2 "
+                             f"in {gds_path}")
 
-    pins = [pin for direction in DIRECTIONS for pin in first.pins.values() if pin.direction == direction]
-    functions = ", ".join(f"{pin.name} = {verilog.expression(pin.function)}" for pin in pins
-                          if pin.direction == "output" and pin.function)
-    summary = DESCRIPTIONS.get(cell_name, "")
-    if functions:
-        summary = f"{summary} ({functions})" if summary else functions
-    sources = " and ".join(f"{libraries[corner].name} ({corner})" for corner in corners)
+    pins_in_order = [pin for direction in DIRECTIONS for pin in first.pins.values() if pin.direction == direction]
+    inputs = [pin.name for pin in pins_in_order if pin.direction == "input"]
+    outputs = [pin.name for pin in pins_in_order if pin.direction == "output"]
+    for name in outputs:
+        if not first.pins[name].function:
+            raise IteraError(f"{cell_name}: output {name} has no function")
+    functions = [f"`{name} = {verilog.expression(first.pins[name].function, inputs)}`" for name in outputs]
 
-    names = " and ".join(libraries[corner].name for corner in corners)
-    lines = [f"<!-- Generated by python -m itera char from {names}; do not edit. -->", f"# {cell_name}", "",
-             f"{summary}.", "",
-             f"The cell covers {first.area:g} um2. Every figure below is read from the Liberty: {sources}.", ""]
+    names = ", ".join(libraries[corner].name for corner in corners)
+    lines = [f"<!-- Generated by {GENERATOR} from {names}, {Path(gds_path).name} and {KIT_LEF.name}; "
+             "do not edit. -->",
+             f"# {cell_name}", "", f"{DESCRIPTIONS.get(cell_name, '')} Function: {join(functions)}.", ""]
 
+    # area
+    lines += ["## Area", ""] + comparison(cell_name, width, height, first.area, kit_path)
+
+    lines += corner_table(libraries)
+
+    # pins
     lines += ["## Pins", "",
-              row(["Pin", "Direction"] + [f"Capacitance {corner} (fF)" for corner in corners]),
+              row(["Input"] + [f"Capacitance {corner} (fF)" for corner in corners]),
+              row(["---"] * (1 + len(corners)))]
+    for name in inputs:
+        values = [cells[corner].pins[name].capacitance for corner in corners]
+        if None in values:
+            raise IteraError(f"{cell_name}: input {name} has no capacitance at some corner")
+        lines.append(row([name] + [figure(value * 1e3, 2) for value in values]))
+    lines += ["", row(["Output", "Function"] + [f"Maximum load {corner} (fF)" for corner in corners]),
               row(["---"] * (2 + len(corners)))]
-    for pin in pins:
-        capacitances = [cells[corner].pins[pin.name].capacitance for corner in corners]
-        lines.append(row([pin.name, pin.direction] +
-                         [figure(None if value is None else value * 1e3, 2) for value in capacitances]))
+    for name in outputs:
+        function = first.pins[name].function
+        values = [cells[corner].pins[name].max_capacitance for corner in corners]
+        if None in values:
+            raise IteraError(f"{cell_name}: output {name} has no max_capacitance at some corner")
+        lines.append(row([name, f"`{verilog.expression(function, inputs)}`"] +
+                         [figure(value * 1e3, 1) for value in values]))
     lines.append("")
 
-    arcs = pairs(first)
-    if arcs:
-        lines += ["## Timing", "",
-                  f"Delay{span(library, 'input_threshold_pct_rise', 'output_threshold_pct_rise')} and output "
-                  f"slew{span(library, 'slew_lower_threshold_pct_rise', 'slew_upper_threshold_pct_rise')} are "
-                  f"read at input slew index {POINT[0] + 1} and load index {POINT[1] + 1} of each table, and "
-                  "each row gives that slew and load. The edge is that of the output. Where a pin pair has only "
-                  "conditional tables (when), the greatest of them is shown.", "",
-                  row(["Arc", "Edge", "Input slew (ps)", "Load (fF)"] +
-                      [f"{name} {corner} (ps)" for corner in corners for name in ("Delay", "Slew")]),
-                  row(["---"] * (4 + 2 * len(corners)))]
-        for related, pin in arcs:
-            for edge in ("rise", "fall"):
-                delays, place = read(cells, corners, related, pin, f"cell_{edge}", liberty.Cell.arcs_between)
-                slews, _ = read(cells, corners, related, pin, f"{edge}_transition", liberty.Cell.arcs_between)
-                if delays is None or slews is None:
-                    continue
-                figures = [figure(value * 1e3, 1) for pair in zip(delays, slews) for value in pair]
-                lines.append(row([f"{related} to {pin}", edge, figure(place[0] * 1e3, 1),
-                                  figure(place[1] * 1e3, 2)] + figures))
+    # timing and energy
+    rows = arc_rows(cells, corners)
+    if rows:
+        loads = join([f"{load * 1e3:g} fF" for load in sorted({place[1] for *_, place, _ in rows})])
+        lines += ["## Timing and energy", "",
+                  "The table gives the default arcs, the timing and internal_power groups without `when`. Each "
+                  f"table is read at input slew {SLEW * 1e3:g} ps and at its smallest load of {LOAD * 1e3:g} fF or "
+                  f"more, here {loads}, because the pass outputs' 9 x 8 index and the kit's 7 x 7 index share no load above 1 fF. "
+                  f"{thresholds(library)} The edge is that of the output.", ""]
+        if any(arc.when for arc in first.arcs):
+            lines += ["Beside each default arc the Liberty holds one arc for each side state in which the output "
+                      "follows the input, with `when` and `sdf_cond`. The default arc takes the largest delay and, "
+                      "apart from it, the largest transition over those states, and the mean of their energies.", ""]
+        header = ["Arc", "Edge", "Slew (ps)", "Load (fF)"]
+        for quantity, unit in (("Delay", "ps"), ("Transition", "ps"), ("Energy", "fJ")):
+            header += [f"{quantity} {corner} ({unit})" for corner in corners]
+        lines += [row(header), row(["---"] * len(header))]
+        for related, pin, edge, place, figures in rows:
+            items = [f"{related} to {pin}", edge, figure(place[0] * 1e3, 1), figure(place[1] * 1e3, 1)]
+            items += [figure(None if value is None else value * 1e3, 1) for value in figures["cell"]]
+            items += [figure(None if value is None else value * 1e3, 1) for value in figures["transition"]]
+            items += [figure(None if value is None else value * 1e3, 2) for value in figures["power"]]
+            lines.append(row(items))
         lines.append("")
+        notes = []
+        if len({pin for _, pin, *_ in rows}) > 1:
+            notes.append("An input edge that moves two outputs is one event, and its energy is split evenly over "
+                         "the arcs of both outputs.")
+        if any(value is not None and value < 0 for *_, figures in rows for value in figures["power"]):
+            notes.append("A negative energy means that the event returned more charge to the supply than it drew, "
+                         "beyond leakage and the load. The charge comes from the input, which couples into the "
+                         "supply through the capacitance of the gates and wires on the rail and, on pass-gate arcs, "
+                         "charges a node through a pass device that then discharges into the supply.")
+        if notes:
+            lines += [" ".join(notes), ""]
 
-    energies = sorted({(power.related, power.pin) for power in first.power if power.related},
-                      key=lambda pair: (list(first.pins).index(pair[1]), list(first.pins).index(pair[0])))
-    if energies:
-        lines += ["## Energy", "",
-                  "Internal energy per output transition, at the same grid point as the timing.", "",
-                  row(["Arc", "Edge", "Input slew (ps)", "Load (fF)"] +
-                      [f"Energy {corner} (fJ)" for corner in corners]),
-                  row(["---"] * (4 + len(corners)))]
-        for related, pin in energies:
-            for edge in ("rise", "fall"):
-                values, place = read(cells, corners, related, pin, f"{edge}_power", liberty.Cell.power_between)
-                if values is None:
-                    continue
-                lines.append(row([f"{related} to {pin}", edge, figure(place[0] * 1e3, 1),
-                                  figure(place[1] * 1e3, 2)] + [figure(value * 1e3, 2) for value in values]))
-        lines.append("")
-
+    # leakage
+    states = {len(cells[corner].leakage) or 1 for corner in corners}
     lines += ["## Leakage", "",
-              row(["Corner", "Least (pW)", "Greatest (pW)", "Mean (pW)", "States"]),
-              row(["---"] * 5)]
+              f"Leakage is given over the {join([str(count) for count in sorted(states)])} input states that the "
+              "Liberty lists.", "",
+              row(["Corner", "Least (pW)", "Greatest (pW)", "Mean (pW)"]), row(["---"] * 4)]
     for corner in corners:
-        cell = cells[corner]
-        lines.append(row([corner] + [figure(value, 1) for value in leakage(cell)] +
-                         [str(len(cell.leakage) or 1)]))
+        lines.append(row([corner] + [figure(value, 1) for value in leakage(cells[corner])]))
     lines.append("")
 
-    lines += ["## Layout", "", f"![{cell_name} layout]({picture_path.name})", ""]
+    lines += layout_section(cell_name, picture_path)
     return "\n".join(lines)
 
 
+def plain_page(cell_name, gds_path, picture_path, kit_path):
+    """The datasheet of a cell without logic and without a Liberty, from its layout."""
+    picture_path = Path(picture_path)
+    if not picture_path.is_file():
+        raise IteraError(f"no layout picture {picture_path}")
+    if cell_name not in PURPOSES:
+        raise IteraError(f"{cell_name} has no Liberty and is not a cell without logic")
+    layout, top = read_layout(gds_path, cell_name)
+    width, height = outline(layout, top, gds_path)
+    names = [name for name, *_ in pins(layout, top, gds_path)]
+    signals = sorted(set(names) - {"VDD", "VSS"})
+    if signals:
+        raise IteraError(f"{cell_name} has signal pins {', '.join(signals)} but no Liberty")
+
+    lines = [f"<!-- Generated by {GENERATOR} from {Path(gds_path).name} and {KIT_LEF.name}; do not edit. -->",
+             f"# {cell_name}", "",
+             DESCRIPTIONS[cell_name], ""]
+    for paragraph in PURPOSES[cell_name]:
+        lines += [paragraph, ""]
+    lines += [f"Its only pins are the rails {join(sorted(set(names)))}. It has no timing, energy or leakage "
+              "figures and no Liberty entry.", ""]
+    lines += ["## Area", ""] + comparison(cell_name, width, height, width * height, kit_path)
+    lines += layout_section(cell_name, picture_path)
+    return "\n".join(lines)
+
+
+def layout_section(cell_name, picture_path):
+    return ["## Layout", "",
+            f"Activ, GatPoly, Cont, Metal1, Via1, Metal2, NWell, pSD and the cell outline, with each pin's name on "
+            f"its Metal1 pin shape. The bar below the cell is {BAR:g} um long.", "",
+            f"![{cell_name} layout]({Path(picture_path).name})", ""]
+
+
 # PICTURE
+def placed(layout, top, source):
+    """A box in um for each pin name, on its pin shape and clear of the other names."""
+    generator = db.TextGenerator.default_generator()
+    magnification = TEXT / 0.7          # the default font's capitals are 0.7 um at magnification 1
+    step = 0.05
+    taken, boxes = [], []
+    for name, point, polygon in pins(layout, top, source):
+        glyphs = generator.text(name, layout.dbu, magnification)
+        extent = glyphs.bbox().to_dtype(layout.dbu).enlarged(PAD, PAD)
+        shape = polygon.bbox().to_dtype(layout.dbu)
+        start = point.to_dtype(layout.dbu)
+        along_y = shape.height() >= shape.width()
+        reach = (shape.height() if along_y else shape.width()) / step
+        chosen = None
+        for count in range(2 * int(reach) + 1):
+            shift = (count + 1) // 2 * step * (1 if count % 2 else -1)
+            centre = db.DPoint(start.x, start.y + shift) if along_y else db.DPoint(start.x + shift, start.y)
+            if not polygon.inside(db.Point(round(centre.x / layout.dbu), round(centre.y / layout.dbu))):
+                continue
+            box = extent.moved(centre.x - extent.center().x, centre.y - extent.center().y)
+            if not any(box.overlaps(other.enlarged(GAP, GAP)) for other in taken):
+                chosen = box
+                break
+        if chosen is None:
+            raise IteraError(f"{source}: no room for the name {name} on its pin shape")
+        taken.append(chosen)
+        boxes.append((name, chosen, glyphs))
+    return boxes
+
+
 def picture(gds_path, cell_name, png_path):
     gds_path, png_path = Path(gds_path), Path(png_path)
-    if not gds_path.is_file():
-        raise IteraError(f"no layout {gds_path}")
+    read_layout(gds_path, cell_name)
     properties = root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     if not properties.is_file():
         raise IteraError(f"no layer properties {properties}")
 
     view = lay.LayoutView()
-    for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-font", "1"),
-                       ("default-text-size", "0.18"), ("apply-text-trans", "false")):
+    for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("ruler-color", "#000000")):
         view.set_config(key, value)
     view.load_layout(str(gds_path), True)
     layout = view.active_cellview().layout()
     top = layout.cell(cell_name)
-    if top is None:
-        raise IteraError(f"{gds_path} has no cell {cell_name}")
     view.active_cellview().cell = top
     view.load_layer_props(str(properties))
 
@@ -188,12 +460,36 @@ def picture(gds_path, cell_name, png_path):
             node.visible = (node.source_layer, node.source_datatype) in shown
             view.set_layer_properties(entry, node)
         entry.next()
+
+    # pin names
+    dbu = layout.dbu
+    ink, paper = layout.layer(*INK), layout.layer(*PAPER)
+    drawing = top.dbbox()
+    for name, box, glyphs in placed(layout, top, gds_path):
+        top.shapes(paper).insert(box)
+        offset = box.center() - glyphs.bbox().to_dtype(dbu).center()
+        top.shapes(ink).insert(glyphs.moved(round(offset.x / dbu), round(offset.y / dbu)))
+
+    # scale bar
+    left, level = drawing.left + MARGIN, drawing.bottom - MARGIN - 0.1
+    ruler = lay.Annotation()
+    ruler.p1, ruler.p2 = db.DPoint(left, level), db.DPoint(left + BAR, level)
+    ruler.style = lay.Annotation.StyleRuler
+    ruler.fmt = f"{BAR:g} um"
+    view.insert_annotation(ruler)
+    for index, colour in ((paper, 0xffffff), (ink, 0x000000)):
+        node = lay.LayerPropertiesNode()
+        info = layout.get_info(index)
+        node.source = f"{info.layer}/{info.datatype}@1"
+        node.fill_color, node.frame_color, node.dither_pattern = colour, 0x000000, 0
+        view.insert_layer(view.end_layers(), node)
     view.max_hier()
 
-    box = top.dbbox().enlarged(MARGIN, MARGIN)
-    height = round(WIDTH * box.height() / box.width())
+    # The ruler's text hangs about 0.2 um below the bar at this scale.
+    box = (top.dbbox() + db.DBox(left, level - 0.2, left + BAR, level)).enlarged(MARGIN, MARGIN)
     png_path.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(png_path), WIDTH, height, 0, 0, 0, box, False)
+    view.save_image_with_options(str(png_path), round(box.width() * SCALE), round(box.height() * SCALE), 0, 0, 0,
+                                 box, False)
     if not png_path.is_file() or os.path.getsize(png_path) == 0:
         raise IteraError(f"KLayout wrote no picture {png_path}")
     return png_path

@@ -32,12 +32,16 @@ def write(config):
             written.append(path)
     if len(libraries) == len(CORNERS):
         DATASHEETS.mkdir(parents=True, exist_ok=True)
-        for name in libraries["typ"].names:
+        kit_lef = datasheet.kit_lef()
+        for name in run.listed(config):
             gds = Path("build") / f"{name}.gds"
             if not gds.is_file():
                 raise IteraError(f"no layout {gds} for the datasheet of {name}; build the cells first")
             picture = datasheet.picture(gds, name, DATASHEETS / f"{name}.png")
             path = DATASHEETS / f"{name}.md"
-            path.write_text(datasheet.page(name, libraries, picture))
+            if name in libraries["typ"].names:
+                path.write_text(datasheet.page(name, libraries, gds, picture, kit_lef))
+            else:
+                path.write_text(datasheet.plain_page(name, gds, picture, kit_lef))
             written.append(path)
     return written

@@ -19,6 +19,8 @@ Inside the venv (`. .venv/bin/activate`) the generator also runs directly:
     python -m itera cells --only it_inv_1
     python -m itera check --batch core      # signoff's drc, abutment, lvs, lef and original
 
+Every core cell has a datasheet in datasheets/, CELL.md with a KLayout picture CELL.png. It gives the function and area beside the kit's nearest cells, the capacitance of each input, the maximum load of each output, the delay, transition and energy of each default arc and the leakage, at typ and slow.
+
 Other targets:
 
 | Command | Does |
@@ -27,7 +29,7 @@ Other targets:
 | `make corners` | characterises at every corner of corners/, the fast and study corners too |
 | `make block` | places and routes the core block with OpenROAD and streams its GDS (doc/block.md) |
 | `make kitref` | characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 and runs `signoff run signoff/kitref.toml` |
-| `make views` | copies the library LEF into lef/, the typ and slow Liberty into lib/ and build/verilog into verilog/ |
+| `make views` | copies the library LEF into lef/, the typ and slow Liberty into lib/, build/verilog into verilog/ and build/datasheets into datasheets/ |
 | `make bench NAME=inv_fo4 [CORNER=slow]` | runs one deck in build/benches/NAME (NAME-slow at slow), beside the kit's .spiceinit, on one ngspice thread, and keeps what it printed, with any table read from it, in NAME.out there |
 | `make benches` | every bench at typ, and those that take a corner at slow too, as many at once as there are cores |
 
@@ -73,7 +75,7 @@ Measured in build/times.txt of `.ci/run` on a clean clone of commit 0f12ed4 with
 | itera/ | The generator: template, kit numbers, Magic Tcl writer, drawing, LEF writer, CLI |
 | itera/cells/ | One module a cell family: devices, sizes and wiring |
 | cells/ | Schematics in CDL, written from the circuit |
-| lef/, lib/, verilog/ | Committed views |
+| lef/, lib/, verilog/, datasheets/ | Committed views |
 | corners/ | Corner files for the characteriser |
 | flow/ | The core block's netlist and OpenROAD script, and the KLayout stream-out |
 | itera/char/ | Characteriser: cases, decks, measurement, Liberty writer, jobs |

@@ -5,7 +5,7 @@ We characterise the netlists that `signoff extract` writes (build/extracted/CELL
     python -m itera char --corner typ
     python -m itera char --corner slow
 
-Each run calls `signoff extract signoff/core.toml`, writes build/lib/itera_core_CORNER.lib, and then build/verilog/CELL.v (from the typ Liberty) and build/datasheets/CELL.md with a KLayout picture of the cell (once both corners exist). `make views` copies the two Liberty files into lib/ and the Verilog into verilog/, and `[[rebuilt]]` compares them with the next build. `make corners` also runs the fast corner and the sf and fs study corners into build/lib. Those are not committed.
+Each run calls `signoff extract signoff/core.toml`, writes build/lib/itera_core_CORNER.lib, and then build/verilog/CELL.v (from the typ Liberty) and build/datasheets/CELL.md with a KLayout picture CELL.png (once both corners exist). `make views` copies the two Liberty files into lib/, the Verilog into verilog/ and the datasheets into datasheets/, and `[[rebuilt]]` compares them with the next build. The pictures are committed but not compared, because KLayout's rendering may differ between machines. `make corners` also runs the fast corner and the sf and fs study corners into build/lib. Those are not committed.
 
 ## Corners
 
@@ -103,7 +103,9 @@ At input slew 96.6 ps and 23.4 fF, typ, from the Liberty of `make char`:
 | it_inv_1 | 6.65 | 3.29 | 106.0 | 103.5 | 63.1 |
 | sg13g2_inv_1 (kit Liberty) | 5.44 | 2.87 | 127.4 | 117.9 | 63.0 |
 
-it_inv_1 is faster than the kit's inverter because its PMOS is 1.30 um against 1.12 um. The datasheets in build/datasheets give every arc of it_xx11 and it_fa21 at both corners.
+it_inv_1 is faster than the kit's inverter because its PMOS is 1.30 um against 1.12 um.
+
+The datasheets in datasheets/ are written from the Liberty of both corners, the cell's GDS and the kit's LEF alone, so they do not depend on a signoff run. Each gives the default arc of every pin pair at input slew 96.6 ps and the smallest load of at least 7.8 fF in its table (7.8 fF for pass outputs, 23.4 fF for driven ones), because the two indices share no load above 1 fF. it_tap and it_fill have pages with their area and purpose and no figures from a Liberty.
 
 ## Cost
 
