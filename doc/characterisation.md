@@ -68,7 +68,7 @@ Internal energy is the energy from the cell's supply over the event, less leakag
 
 An input edge that moves two outputs (CI moving S and CO of it_fa21, A or B moving X and XN of it_xx11) is one event, and its energy is split evenly over the arcs of the outputs that switch, so their sum is the event's energy. A power tool adds the internal energy of every output that toggles, so the whole event on both arcs would count it twice. The state-dependent groups carry each state's own share. The default group holds the mean over the states, because OpenSTA weighs every internal_power group of a pin alike whatever its `when`.
 
-A negative internal energy means that the event returned more charge to the supply than it drew, beyond leakage and the load. It happens on pass-gate arcs, where the load or an internal node is charged from an input through a pass device and then discharges into the supply. Such values are written as measured.
+A negative internal energy means that the event returned more charge to the supply than it drew, beyond leakage and the load. It happens on pass-gate arcs, where the load or an internal node is charged from an input through a pass device and then discharges into the supply, and on the fall of it_inv_1 (-0.41 fJ at 96.6 ps and 23.4 fF, typ), where the rising input couples charge into VDD through the PMOS gate. Such values are written as measured. Our inverter therefore books most of its event energy on the rising edge (4.18 fJ against -0.41 fJ), where the kit's sg13g2_inv_1 shows 1.7 to 2.0 fJ on both. The rise plus fall sums are close.
 
 tests/test_power.py checks the booking with OpenSTA. It simulates the generated Verilog model through a sequence with Icarus, reads the VCD into OpenSTA with our typ Liberty, and compares the internal energy of `report_power` with the internal energy that ngspice gives for the same sequence on the extracted it_fa21, measured as above, at 96.6 ps and 7.8 fF:
 
