@@ -5,7 +5,7 @@ PYTHON = $(VENV)/bin/python
 TIMES = build/times.txt
 TIMED = /usr/bin/time -a -o $(TIMES) -f
 
-.PHONY: venv test pytest cells check char corners block kitref signoff views bench benches report clean
+.PHONY: venv test pytest cells check char corners block route kitref signoff views bench benches report clean
 
 # PYTHON ENVIRONMENT
 # The stamp is newer than requirements.txt once the venv holds what it lists.
@@ -45,20 +45,29 @@ corners: cells
 	done
 
 # ROUTED BLOCK
+# make block builds the library views first. make route places and routes from what build/ holds now,
+# and removes the previous results before OpenROAD starts, so a failed run leaves nothing to judge.
 KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 KIT_MAP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 BLOCK = build/block/core
+BLOCK_TOP = core_block
 BLOCK_LEFS = build/lef/itera_core.lef
+BLOCK_LIB = build/lib/itera_core_typ_1p20V_25C.lib
+BLOCK_UTILIZATION = 90
 
-block: cells
+block: cells char
+	$(MAKE) --no-print-directory route
+
+route:
 	@mkdir -p $(BLOCK)
-	TECH_LEF=$(KIT_LEF) LEFS="$(BLOCK_LEFS)" LIBERTY=lib/itera_core_typ_1p20V_25C.lib \
-	  NETLIST=flow/core/core_block.v OUT=$(BLOCK) \
+	rm -f $(BLOCK)/$(BLOCK_TOP).odb $(BLOCK)/$(BLOCK_TOP).def $(BLOCK)/$(BLOCK_TOP).gds $(BLOCK)/route_drc.rpt
+	TECH_LEF=$(KIT_LEF) LEFS="$(BLOCK_LEFS)" LIBERTY=$(BLOCK_LIB) NETLIST=flow/core/$(BLOCK_TOP).v TOP=$(BLOCK_TOP) \
+	  PINS=flow/core/pins.tcl UTILIZATION=$(BLOCK_UTILIZATION) OUT=$(BLOCK) \
 	  $(TIMED) "block core place, route  wall %e s  cpu %U+%S s" openroad -no_init -exit flow/core/block.tcl \
-	  > $(BLOCK)/openroad.log 2>&1 || { tail -20 $(BLOCK)/openroad.log; exit 1; }
-	grep -E "Number of violations|Total wire length =|Design area|ANT-000" $(BLOCK)/openroad.log | sort -u
-	$(TIMED) "block core stream        wall %e s  cpu %U+%S s" $(PYTHON) flow/stream.py $(BLOCK)/core_block.def \
-	  $(BLOCK)/core_block.gds --top core_block --map $(KIT_MAP) --cells build/core.gds --lef $(KIT_LEF) $(BLOCK_LEFS)
+	  > $(BLOCK)/openroad.log 2>&1 || { rm -f $(BLOCK)/$(BLOCK_TOP).odb $(BLOCK)/$(BLOCK_TOP).def; tail -20 $(BLOCK)/openroad.log; exit 1; }
+	grep -E "^floorplan:|Number of violations|stdCellPinNoAp|Total wire length =|ANT-000|Design area" $(BLOCK)/openroad.log | uniq
+	$(TIMED) "block core stream        wall %e s  cpu %U+%S s" $(PYTHON) flow/stream.py $(BLOCK)/$(BLOCK_TOP).def \
+	  $(BLOCK)/$(BLOCK_TOP).gds --top $(BLOCK_TOP) --map $(KIT_MAP) --cells build/core.gds --lef $(KIT_LEF) $(BLOCK_LEFS)
 
 kitref: venv
 	@mkdir -p build

@@ -1,17 +1,23 @@
+import os
 import re
+import shutil
+import subprocess
 import sys
 import tomllib
 
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from itera import kit
 
 sys.path.insert(0, str(ROOT / "flow"))
 import stream  # noqa: E402
 
 FLOW = ROOT / "flow" / "core"
+PLATFORM = ROOT / "flow" / "platform"
+TECH_LEF = kit.root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+BLOCK_FILES = ("core_block.odb", "core_block.def", "core_block.gds")
 
 
 def row_cells():
@@ -19,17 +25,30 @@ def row_cells():
     return set(library["cells"])
 
 
+def platform_files():
+    return {path.name: path.read_text() for path in PLATFORM.glob("*.tcl")}
+
+
+def with_platform(script, platform):
+    """The block script followed by every platform file that it sources, in that order."""
+    sourced = re.findall(r"^\s*source \[file join \$platform ([\w.]+)\]", script, re.M)
+    return "\n".join([script] + [platform[name] for name in sourced])
+
+
 def placed(netlist, script):
     """Cells that the block holds: the netlist's instances and the masters that the script places itself."""
     used = set(re.findall(r"^\s*(\w+)\s+\w+\s*\(", netlist, re.M)) - {"module", "input", "output", "wire"}
-    used |= set(re.findall(r"-tapcell_master\s+(\w+)", script))
-    for line in re.findall(r"^filler_placement\s+(.+)$", script, re.M):
+    names = {name: value.strip("{}") for name, value in re.findall(r"^\s*set (\w+) (\S+)\s*$", script, re.M)}
+    script = re.sub(r"\$(\w+)", lambda match: names.get(match.group(1), match.group(0)), script)
+    for line in re.findall(r"^\s*(?:place_endcaps|tapcell)\s+(.+)$", script, re.M):
+        used |= set(re.findall(r"-(?:left_edge|right_edge|endcap|tapcell_master|endcap_master)\s+(\w+)", line))
+    for line in re.findall(r"^\s*filler_placement\s+(.+)$", script, re.M):
         used |= set(line.split())
     return used
 
 
-def missing(netlist, script):
-    return sorted(row_cells() - placed(netlist, script))
+def missing(netlist, script, platform=None):
+    return sorted(row_cells() - placed(netlist, with_platform(script, platform or platform_files())))
 
 
 def test_the_block_uses_every_row_cell():
@@ -43,19 +62,127 @@ def test_a_netlist_without_a_row_cell_is_caught(cell):
     assert missing(netlist, (FLOW / "block.tcl").read_text()) == [cell]
 
 
-def test_a_script_without_taps_or_filler_is_caught():
+@pytest.mark.parametrize("name, command, cell", [("taps.tcl", "place_endcaps", "it_tap"),
+                                                 ("fill.tcl", "filler_placement", "it_fill")])
+def test_a_script_without_taps_or_filler_is_caught(name, command, cell):
+    netlist = (FLOW / "core_block.v").read_text()
     script = (FLOW / "block.tcl").read_text()
-    assert missing((FLOW / "core_block.v").read_text(), script.replace("-tapcell_master it_tap", "")) == ["it_tap"]
-    assert missing((FLOW / "core_block.v").read_text(), script.replace("filler_placement it_fill", "")) == ["it_fill"]
+    unsourced = script.replace(f"source [file join $platform {name}]", "")
+    assert unsourced != script
+    assert missing(netlist, unsourced) == [cell]
+
+    platform = platform_files()
+    emptied = "\n".join(line for line in platform[name].splitlines() if not line.startswith(command))
+    assert emptied != platform[name]
+    assert missing(netlist, script, {**platform, name: emptied}) == [cell]
+
+
+# FLOORPLAN
+# tests/cases/floorplan.lef holds it_tap (2 sites), wide14 (14 sites) and narrow3 (3 sites).
+def floorplan(tmp_path, cells, utilization):
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top ();\n" + "".join(f"  {cell} u{index} ();\n" for index, cell in enumerate(cells)) +
+                       "endmodule\n")
+    environment = dict(os.environ, TECH_LEF=str(TECH_LEF), NETLIST=str(netlist), UTILIZATION=str(utilization))
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(CASES / "floorplan.tcl")],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return result.returncode, [line for line in result.stdout.splitlines() if line.startswith("floorplan:")]
+
+
+def test_fifteen_wide_cells_take_five_rows(tmp_path):
+    assert floorplan(tmp_path, ["wide14"] * 15, 90) == (
+        0, ["floorplan: 5 rows of 51 sites, 90.2% utilisation with 210 cell and 20 tap sites"])
+
+
+def test_a_sixteenth_wide_cell_that_five_rows_cannot_hold_takes_four(tmp_path):
+    # Five rows of 54 sites would cover the area, but 50 free sites a row hold three wide14.
+    assert floorplan(tmp_path, ["wide14"] * 16, 90) == (
+        0, ["floorplan: 4 rows of 66 sites, 90.9% utilisation with 224 cell and 16 tap sites"])
+
+
+@pytest.mark.parametrize("first", ["wide14", "narrow3"])
+def test_the_widest_cells_are_fitted_first_in_either_order(tmp_path, first):
+    cells = ["wide14"] * 15 + ["narrow3"] * 3
+    if first == "narrow3":
+        cells.reverse()
+    assert floorplan(tmp_path, cells, 90) == (
+        0, ["floorplan: 5 rows of 53 sites, 90.2% utilisation with 219 cell and 20 tap sites"])
+
+
+def test_a_full_core_is_allowed(tmp_path):
+    assert floorplan(tmp_path, ["wide14"] * 3 + ["narrow3"], 100) == (
+        0, ["floorplan: 1 row of 49 sites, 100.0% utilisation with 45 cell and 4 tap sites"])
+
+
+@pytest.mark.parametrize("utilization", ["100.5", "0", "ninety", ""])
+def test_a_utilisation_outside_the_range_fails_in_one_line(tmp_path, utilization):
+    assert floorplan(tmp_path, ["wide14"], utilization) == (
+        1, [f"floorplan: utilisation must be a percentage above 0 and at most 100, not '{utilization}'"])
+
+
+def test_a_netlist_without_cells_fails_in_one_line(tmp_path):
+    assert floorplan(tmp_path, [], 90) == (1, ["floorplan: the netlist places no cell"])
+
+
+# MAKE BLOCK
+def test_the_block_is_built_after_the_cells_and_the_liberty_and_starts_clean():
+    result = subprocess.run(["make", "-n", "block"], cwd=ROOT, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stderr
+    text = result.stdout
+    order = ["-m itera cells", "-m itera char --corner typ", "rm -f build/block/core/core_block.odb", "openroad -no_init"]
+    assert all(step in text for step in order), text
+    assert [text.index(step) for step in order] == sorted(text.index(step) for step in order), text
+    assert 'LEFS="build/lef/itera_core.lef"' in text and "LIBERTY=build/lib/itera_core_typ_1p20V_25C.lib" in text
+
+
+def test_a_routing_violation_left_writes_nothing(tmp_path):
+    # At 89% the core block ends the router's iteration 1 with one violation and routes clean at iteration 3.
+    shutil.copytree(ROOT / "flow", tmp_path / "flow")
+    config = tmp_path / "flow" / "platform" / "config.tcl"
+    text = config.read_text()
+    config.write_text(re.sub(r"^set route_iterations \d+", "set route_iterations 1", text, flags=re.M))
+    assert config.read_text() != text
+    environment = dict(os.environ, TECH_LEF=str(TECH_LEF), LEFS=str(ROOT / "build" / "lef" / "itera_core.lef"),
+                       LIBERTY=str(ROOT / "build" / "lib" / "itera_core_typ_1p20V_25C.lib"),
+                       NETLIST=str(FLOW / "core_block.v"), TOP="core_block", PINS=str(FLOW / "pins.tcl"),
+                       UTILIZATION="89", OUT=str(tmp_path))
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tmp_path / "flow" / "core" / "block.tcl")],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode == 1
+    assert [line for line in result.stdout.splitlines() if line.startswith("block:")] == [
+        "block: detailed routing left 1 violation"]
+    assert not (tmp_path / "core_block.odb").exists() and not (tmp_path / "core_block.def").exists()
+
+
+def test_a_failed_run_leaves_nothing_to_judge(tmp_path):
+    """A broken library LEF in a copy of the block step, with a previous run's results in place."""
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    shutil.copytree(ROOT / "flow", tmp_path / "flow")
+    (tmp_path / "build" / "lef").mkdir(parents=True)
+    (tmp_path / "build" / "lib").mkdir()
+    shutil.copy(ROOT / "build" / "lib" / "itera_core_typ_1p20V_25C.lib", tmp_path / "build" / "lib")
+    library = (ROOT / "build" / "lef" / "itera_core.lef").read_text()
+    broken = re.sub(r"^MACRO it_fa21\n.*?^END it_fa21\n", "", library, flags=re.M | re.S)
+    assert broken != library
+    (tmp_path / "build" / "lef" / "itera_core.lef").write_text(broken)
+    block = tmp_path / "build" / "block" / "core"
+    block.mkdir(parents=True)
+    for name in BLOCK_FILES:
+        (block / name).write_text("previous run\n")
+
+    result = subprocess.run(["make", "route"], cwd=tmp_path, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode != 0
+    assert "it_fa21" in (block / "openroad.log").read_text()
+    assert [name for name in BLOCK_FILES if (block / name).exists()] == []
 
 
 # STREAM
 def stream_args(tmp_path, cells_gds):
-    tech = kit.root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
     layer_map = kit.root() / "libs.tech" / "klayout" / "tech" / "sg13g2.map"
     definition = ROOT / "build" / "block" / "core" / "core_block.def"
     assert definition.is_file(), f"no {definition}; run make block first"
-    lefs = [tech, ROOT / "build" / "lef" / "itera_core.lef"]
+    lefs = [TECH_LEF, ROOT / "build" / "lef" / "itera_core.lef"]
     return definition, lefs, layer_map, cells_gds, "core_block", tmp_path / "block.gds"
 
 

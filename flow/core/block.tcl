@@ -1,13 +1,16 @@
-# Place and route core_block from the core cells with no resizer, clock tree or synthesis.
-# The environment gives TECH_LEF, LEFS (the site LEF first), LIBERTY, NETLIST and OUT.
-
-foreach name {TECH_LEF LEFS LIBERTY NETLIST OUT} {
-  if {![info exists ::env($name)]} {
+# SETTINGS
+# PINS, a file of pin constraints, is optional. UTILIZATION is in percent.
+foreach name {TECH_LEF LEFS LIBERTY NETLIST TOP OUT UTILIZATION} {
+  if {![info exists ::env($name)] || $::env($name) == ""} {
     puts "block: $name is not set"
     exit 1
   }
 }
+set top $::env(TOP)
 set out $::env(OUT)
+set utilization $::env(UTILIZATION)
+set platform [file join [file dirname [file dirname [file normalize [info script]]]] platform]
+source [file join $platform config.tcl]
 
 # LIBRARY AND NETLIST
 read_lef $::env(TECH_LEF)
@@ -16,48 +19,40 @@ foreach lef $::env(LEFS) {
 }
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
-link_design core_block
+link_design $top
 
 # FLOORPLAN
-# The core starts on a whole site and a whole row height, which is eleven Metal1 pitches, so the
-# cells' tracks are the block's.
-initialize_floorplan -site itSite -die_area {0 0 26.88 32.34} -core_area {2.88 4.62 24.00 27.72}
-foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-  make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
-}
-make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
-make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
-tapcell -tapcell_master it_tap -distance 10
-
-# POWER
-add_global_connection -net VDD -pin_pattern {^VDD$} -power
-add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-global_connect
-set_voltage_domain -name CORE -power VDD -ground VSS
-define_pdn_grid -name core -voltage_domains CORE -pins Metal4
-add_pdn_stripe -grid core -layer Metal1 -width 0.48 -followpins
-add_pdn_stripe -grid core -layer Metal4 -width 1.20 -pitch 9.60 -offset 3.36
-add_pdn_connect -grid core -layers {Metal1 Metal4}
-pdngen
+source [file join $platform floorplan.tcl]
+source [file join $platform tracks.tcl]
+source [file join $platform taps.tcl]
+source [file join $platform pdn.tcl]
 
 # PINS
-source [file join [file dirname [info script]] pins.tcl]
-place_pins -hor_layers Metal3 -ver_layers Metal2
+if {[info exists ::env(PINS)] && $::env(PINS) != ""} {
+  source $::env(PINS)
+}
+place_pins -hor_layers [lindex $pin_layers 0] -ver_layers [lindex $pin_layers 1]
 
 # PLACEMENT
-global_placement -density 0.6
+global_placement -density [expr {min(1.0, $utilization / 100.0 + 0.05)}]
 detailed_placement
-filler_placement it_fill
+source [file join $platform fill.tcl]
 check_placement -verbose
 
 # ROUTING
-set_routing_layers -signal Metal2-Metal5
+set_routing_layers -signal $signal_layers
 global_route -verbose
-detailed_route -output_drc $out/route_drc.rpt -verbose 1
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter $route_iterations -verbose 1
 check_antennas -verbose
 check_placement -verbose
 
 # RESULTS
+# Nothing is written while a routing violation is left, so signoff never judges a failed run.
 report_design_area
-write_db $out/core_block.odb
-write_def $out/core_block.def
+set violations [detailed_route_num_drvs]
+if {$violations > 0} {
+  puts "block: detailed routing left $violations [expr {$violations == 1 ? "violation" : "violations"}]"
+  exit 1
+}
+write_db $out/$top.odb
+write_def $out/$top.def

@@ -1,0 +1,2 @@
+# FILLER
+filler_placement $fill_cells
