@@ -12,7 +12,7 @@ This writes `build/CELL.gds` for each drawn cell, the merged `build/core.gds`, a
 
     make test
 
-It builds the core batch, characterises it at typ and slow (`make char`), places and routes the core block (`make block`), runs pytest, runs `signoff run signoff/core.toml` whole, characterises the kit reference cells and runs `signoff run signoff/kitref.toml` (`make kitref`), then prints `signoff/pending` and `build/times.txt`. Some tests read build/extracted, build/lib and build/block, so `make pytest` on its own needs `make char block` first. Both commands first make `.venv` from requirements.txt when it is missing or older than that file, so a fresh clone needs no other set-up.
+It builds the core batch, characterises it at typ and slow (`make char`), places and routes the core block (`make block`), runs pytest, runs `signoff run signoff/core.toml` whole, characterises the kit reference cells and runs `signoff run signoff/kitref.toml` (`make kitref`), then prints `signoff/pending` and `build/times.txt`. Some tests read build/extracted, build/lib and build/block, so `make pytest` on its own needs `make block` first, which builds and characterises the cells before it places them. Both commands first make `.venv` from requirements.txt when it is missing or older than that file, so a fresh clone needs no other set-up.
 
 Inside the venv (`. .venv/bin/activate`) the generator also runs directly:
 
@@ -28,7 +28,8 @@ Other targets:
 | `make check` | builds the core cells and runs signoff's drc, abutment, lvs, lef and original on them (`python -m itera check`) |
 | `make char` | characterises the core cells at typ and slow into build/lib, with Verilog and datasheets (doc/characterisation.md); `python -m itera char --corner typ --vdd 1.0` characterises at another supply |
 | `make corners` | characterises at every corner of corners/, the fast and study corners too |
-| `make block` | places and routes the core block with OpenROAD and streams its GDS (doc/block.md) |
+| `make block` | builds and characterises the cells, places and routes the core block with OpenROAD and streams its GDS (doc/block.md) |
+| `make route` | places, routes and streams the core block from what build/ holds now, without rebuilding the cells or the Liberty |
 | `make kitref` | characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 and runs `signoff run signoff/kitref.toml` |
 | `make views` | copies the library LEF into lef/, the typ and slow Liberty into lib/, build/verilog into verilog/ and build/datasheets into datasheets/ |
 | `make bench NAME=inv_fo4 [CORNER=slow]` | runs one deck in build/benches/NAME (NAME-slow at slow), beside the kit's .spiceinit, on one ngspice thread, prints the table read from its output, and keeps both in NAME.out there |
@@ -80,7 +81,7 @@ Measured in build/times.txt of `.ci/run` on a clean clone of commit 0f12ed4 with
 | cells/ | Schematics in CDL, written from the circuit |
 | lef/, lib/, verilog/, datasheets/ | Committed views |
 | corners/ | Corner files for the characteriser |
-| flow/ | The core block's netlist and OpenROAD script, and the KLayout stream-out |
+| flow/ | The OpenROAD platform that every block shares (flow/platform), the block script, the core block's netlist and pins (flow/core), and the KLayout stream-out |
 | itera/char/ | Characteriser: cases, decks, measurement, Liberty writer, jobs |
 | benches/ | ngspice decks, run by `make bench` |
 | signoff/ | Sign-off configuration, locked limits and the pending list |
