@@ -58,7 +58,7 @@ BLOCK_UTILIZATION = 90
 block: cells char
 	$(MAKE) --no-print-directory route
 
-route:
+route: venv
 	@mkdir -p $(BLOCK)
 	rm -f $(BLOCK)/$(BLOCK_TOP).odb $(BLOCK)/$(BLOCK_TOP).def $(BLOCK)/$(BLOCK_TOP).gds $(BLOCK)/route_drc.rpt
 	TECH_LEF=$(KIT_LEF) LEFS="$(BLOCK_LEFS)" LIBERTY=$(BLOCK_LIB) NETLIST=flow/core/$(BLOCK_TOP).v TOP=$(BLOCK_TOP) \

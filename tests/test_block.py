@@ -159,6 +159,10 @@ def test_a_failed_run_leaves_nothing_to_judge(tmp_path):
     """A broken library LEF in a copy of the block step, with a previous run's results in place."""
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
     shutil.copytree(ROOT / "flow", tmp_path / "flow")
+    # a venv stamp newer than requirements.txt, so make takes the venv as built
+    shutil.copy(ROOT / "requirements.txt", tmp_path / "requirements.txt")
+    (tmp_path / ".venv").mkdir()
+    (tmp_path / ".venv" / "stamp").touch()
     (tmp_path / "build" / "lef").mkdir(parents=True)
     (tmp_path / "build" / "lib").mkdir()
     shutil.copy(ROOT / "build" / "lib" / "itera_core_typ_1p20V_25C.lib", tmp_path / "build" / "lib")
