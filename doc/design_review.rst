@@ -85,6 +85,24 @@ The first round of review read the specification and the plan and worked concret
      - The test is gone. The writer keeps its round trip through itera/liberty.py.
      - tests/test_char.py, round trip of a written Liberty with and without state-dependent arcs; signoff's ``liberty`` at typ and slow
      - in CI
+   * - R3-3
+     - The core block placed it_tap every 10 um although every cell ties its own wells. The stranded sites stopped detailed placement (DPL-0036) at 92% utilisation, where the same blocks with taps 20 um apart placed and routed at 94%.
+     - minor
+     - Tracks, power grid, taps and filler live in flow/platform, which every block sources. it_tap stands at the two ends of every row only, still in every block (doc/block.md, Tap policy).
+     - the core block at a 90% target in CI, 91.4% with its taps, no detailed-routing violation and signoff's ``routed`` passing
+     - in CI
+   * - R3-4
+     - A datasheet that quoted signoff's report.json was written by ``itera char`` before signoff ran, and signoff empties its folder at every run, so the committed page and the rebuilt one would differ on a clean clone.
+     - major
+     - Datasheets are written from the Liberty, the cell's GDS and the kit's LEF alone, committed in datasheets/ and compared by ``[[rebuilt]]``.
+     - ``rebuilt`` of the five core pages in signoff/core.toml on a clean clone, and the figure tests in tests/test_views.py
+     - in CI
+   * - R3-7
+     - Once more cells are committed, core's ``[[rebuilt]]`` over lef/*.lef and verilog/*.v finds files that CI has not rebuilt when core runs first, and core fails on a clean clone only.
+     - major
+     - One library LEF a configuration (lef/itera_core.lef), and core's ``[[rebuilt]]`` names its own files one by one.
+     - a clean-clone ``.ci/run`` of a throwaway branch with a view of a cell outside core committed (doc/block.md names none; the closing note of the landing gives the run)
+     - run once, before landing
 
 
 The reviewers also suspected that Magic's generator defaults (Via1, Metal2 and D, S, G text on every terminal) would disturb LVS and routing. The generator turns them off, and the ``lvs`` items of it_inv_1, it_xx11 and it_fa21 run on the result in CI.
