@@ -1,6 +1,6 @@
 import pytest
 
-from itera import IteraError, liberty
+from itera import IteraError, liberty, waves
 from itera.char import deck, library, logic, measure, run
 
 PS = 1e-12
@@ -143,8 +143,7 @@ def test_a_two_output_event_books_its_energy_once(tmp_path):
         columns[f"v(co_{copy})"] = [0.0, 0.0, 0.0, 0.0, 0.6, 1.2, 1.2]
         # a 0.2 ns triangle of 2 mA, 0.2 pC alike in both copies, so the supply charges no load
         columns[f"i(vvdd_{copy})"] = [0, 0, 0, 0, -2e-3, 0, 0]
-    waves = measure.Waves("case", time, columns)
-    points = run.measure_transient(job, case, 0, waves)
+    points = run.measure_transient(job, case, 0, waves.Waves("case", time, columns))
     event = 1.2 * 0.2e-12
     assert set(points) == {("S", 0), ("S", 1), ("CO", 0), ("CO", 1)}
     assert points[("S", 0)].energy == pytest.approx(event / 2, rel=1e-6)
@@ -187,9 +186,9 @@ def test_levels_just_inside_and_outside_the_margin():
 
 def test_integral_of_a_square_pulse():
     time, current = ramp([(0, 0.0), (10 * PS, 0.0), (11 * PS, 1e-3), (20 * PS, 1e-3), (21 * PS, 0.0), (40 * PS, 0.0)])
-    assert measure.integral(time, current, 0, 40 * PS) == pytest.approx(1e-14, rel=1e-6)
+    assert waves.integral(time, current, 0, 40 * PS) == pytest.approx(1e-14, rel=1e-6)
     with pytest.raises(IteraError, match="cannot integrate"):
-        measure.integral(time, current, 0, 50 * PS)
+        waves.integral(time, current, 0, 50 * PS)
 
 
 @pytest.mark.parametrize("share, supplied", [(1.0, True), (0.0, False)])
@@ -207,13 +206,13 @@ def test_equal_loads_cannot_be_fitted():
 
 def test_garbled_waveform_files_fail(tmp_path):
     with pytest.raises(IteraError, match="no waveform file"):
-        measure.read(tmp_path / "none.txt")
+        waves.read(tmp_path / "none.txt")
     path = tmp_path / "waves.txt"
     path.write_text(" time v(y_0) vvdd_0#branch\n 0 1.2 0\n 1e-12 x 0\n")
     with pytest.raises(IteraError, match="line 3 holds a word that is not a number"):
-        measure.read(path)
+        waves.read(path)
     path.write_text(" time v(y_0) vvdd_0#branch\n 0 1.2 0\n 1e-12 1.1 0\n")
-    assert list(measure.read(path).columns) == ["time", "v(y_0)", "i(vvdd_0)"]
+    assert list(waves.read(path).columns) == ["time", "v(y_0)", "i(vvdd_0)"]
 
 
 # NETLISTS AND CORNERS

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from itera import liberty, schematic
+from itera import liberty, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "inv_second.sp"
@@ -50,7 +50,7 @@ def second(tmp_path_factory):
     folder = tmp_path_factory.mktemp("inv_second")
     shutil.copy(DECK, folder / DECK.name)
     shutil.copy(NETLIST, folder / NETLIST.name)
-    shutil.copy(schematic.spiceinit(), folder / ".spiceinit")
+    shutil.copy(ngspice.spiceinit(), folder / ".spiceinit")
     environment = dict(os.environ) | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     result = subprocess.run([binary, "-b", DECK.name], cwd=folder, env=environment, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)

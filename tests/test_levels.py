@@ -3,7 +3,8 @@ import re
 import pytest
 
 from conftest import CASES, ROOT
-from itera import IteraError, levels, schematic
+from itera import IteraError, ngspice, schematic
+from itera.bench import levels
 from itera.cells import adder
 
 EDGES = (CASES / "xx11_levels_slow.txt").read_text()
@@ -206,7 +207,7 @@ def test_garbled_schematics_fail(tmp_path):
 def test_the_run_folder_holds_the_kit_start_up_file_and_the_corner(tmp_path):
     deck = schematic.prepare(levels.DECK, tmp_path / "run", "slow", levels.SUBCIRCUITS)
     folder = deck.parent
-    assert (folder / ".spiceinit").read_text() == (schematic.spiceinit()).read_text()
+    assert (folder / ".spiceinit").read_text() == (ngspice.spiceinit()).read_text()
     assert (folder / "corner.spice").read_text() == ".lib cornerMOSlv.lib mos_ss\n.temp 125\n.param supply=1.08\n"
     assert sorted(path.name for path in folder.glob("*.spice")) == ["corner.spice", "it_fa21.spice", "it_inv_1.spice",
                                                                     "it_xx11.spice"]

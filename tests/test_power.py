@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from itera import liberty, schematic, sequence
+from itera import liberty, ngspice, sequence, waves
 from itera.char import deck, measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -263,20 +263,19 @@ def spice(tmp_path_factory, vectors, grid):
     ports = deck.read_ports(NETLIST, CELL)
     assert set(ports) == set(sequence.PINS) | set(OUTPUTS) | {"VDD", "VSS"}, f"{NETLIST} has ports {ports}"
     folder = tmp_path_factory.mktemp("power_spice")
-    shutil.copy(schematic.spiceinit(), folder / ".spiceinit")
+    shutil.copy(ngspice.spiceinit(), folder / ".spiceinit")
     (folder / "sequence.sp").write_text(spice_deck(vectors, grid, chosen, ports))
     # one thread, PDK=ihp-sg13g2, and a failure on any Error line, as the characteriser runs its decks
-    schematic.batch(folder, "sequence.sp")
-    waves = measure.read(folder / "sequence.txt")
-    return measure_vectors(vectors, grid, waves)
+    ngspice.batch(folder, "sequence.sp")
+    return measure_vectors(vectors, grid, waves.read(folder / "sequence.txt"))
 
 
-def measure_vectors(vectors, grid, waves):
+def measure_vectors(vectors, grid, traces):
     """Internal energy of each vector period, as the characteriser measures an event (run.measure_transient)."""
-    vdd, time = grid.vdd, waves.time
+    vdd, time = grid.vdd, traces.time
     ramp = deck.ramp(grid.slew) * 1e-9
     loads = (grid.load * 1e-12, grid.second * 1e-12)
-    currents = [[-value for value in waves[f"i(vvdd_{copy})"]] for copy in (0, 1)]
+    currents = [[-value for value in traces[f"i(vvdd_{copy})"]] for copy in (0, 1)]
     found = []
     for index in range(1, len(vectors)):
         before, after = vectors[index - 1], vectors[index]
@@ -285,18 +284,18 @@ def measure_vectors(vectors, grid, waves):
         ends = {output: function.value(bits(after)) for output, function in grid.functions.items()}
         for copy in (0, 1):
             for output in OUTPUTS:
-                trace = waves[f"v({output.lower()}_{copy})"]
+                trace = traces[f"v({output.lower()}_{copy})"]
                 what = f"{output} of copy {copy} at the end of vector {index}"
-                measure.settled(measure.value_at(time, trace, stop), ends[output], vdd, what)
+                measure.settled(waves.value_at(time, trace, stop), ends[output], vdd, what)
         toggled = tuple(output for output, function in grid.functions.items()
                         if function.value(bits(before)) != ends[output])
         rising = tuple(output for output in toggled if ends[output])
         charges, leaks, supplies = [], [], []
         for current in currents:
             # the held state's settled current before the edge, the new state's at the end of the period
-            leak = measure.value_at(time, current, begin) * (trigger - begin)
-            leak += measure.value_at(time, current, stop) * (stop - trigger)
-            charge = measure.integral(time, current, begin, stop)
+            leak = waves.value_at(time, current, begin) * (trigger - begin)
+            leak += waves.value_at(time, current, stop) * (stop - trigger)
+            charge = waves.integral(time, current, begin, stop)
             charges.append(charge - leak)
             leaks.append(leak * vdd)
             supplies.append(charge * vdd)

@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from itera import IteraError, levels, sizing
+from itera import IteraError
+from itera.bench import levels, sizing
 
 SUPPLY = 1.2
 PERIOD = 2e-9

@@ -9,7 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import IteraError, kit, schematic
+from .. import IteraError, kit
+from ..ngspice import batch, spiceinit
+from ..waves import integral, read, value_at
 from ..liberty import Function
 from . import deck, library, logic, measure
 
@@ -120,12 +122,12 @@ def extract(config, names):
 
 # NGSPICE
 
-def ngspice(folder, deck_name, text):
+def session(folder, deck_name, text):
     """Write a deck beside the kit's start-up file and run it; returns wall and CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(schematic.spiceinit(), folder / ".spiceinit")
+    shutil.copy(spiceinit(), folder / ".spiceinit")
     (folder / deck_name).write_text(text)
-    _, wall, cpu = schematic.batch(folder, deck_name)
+    _, wall, cpu = batch(folder, deck_name)
     return wall, cpu
 
 
@@ -169,10 +171,10 @@ def measure_transient(job, case, slew_index, waves):
     charges, leaks, energies = [], [], []
     for copy in range(cell.count):
         current = [-value for value in waves[f"i(vvdd_{copy})"]]
-        before = measure.value_at(time_axis, current, begin)
+        before = value_at(time_axis, current, begin)
         after = current[-1]
         leak_charge = before * (trigger - begin) + after * (stop - trigger)
-        charge = measure.integral(time_axis, current, begin, stop)
+        charge = integral(time_axis, current, begin, stop)
         charges.append(charge - leak_charge)
         leaks.append(leak_charge * vdd)
         energies.append(charge * vdd)
@@ -188,7 +190,7 @@ def measure_transient(job, case, slew_index, waves):
         for copy in range(cell.count):
             what = f"{cell.name} {output} (copy {copy}) after {job.pin} {case.edge}s at slew {slew:g} ns"
             trace = waves[f"v({output.lower()}_{copy})"]
-            measure.settled(measure.value_at(time_axis, trace, begin), 1 - ends[output], vdd, f"{what}, before the edge,")
+            measure.settled(value_at(time_axis, trace, begin), 1 - ends[output], vdd, f"{what}, before the edge,")
             measure.settled(trace[-1], ends[output], vdd, f"{what}, at the end,")
             delay = measure.delay(time_axis, trace, edge, vdd, trigger, stop, what)
             slope = measure.slew(time_axis, trace, edge, vdd, deck.LOWER, deck.UPPER, begin - 1e-9, stop, what)
@@ -227,10 +229,10 @@ def simulate(job, name, cases, slews, results):
                   for case in cases for index in slews]
     text = deck.transient_deck(cell, job.corner, job.netlist, transients,
                                f"{cell.name} {job.pin} {job.edge} at {job.corner.name}, {name}")
-    times = ngspice(job.folder, f"{name}.sp", text)
+    times = session(job.folder, f"{name}.sp", text)
     for case in cases:
         for index in slews:
-            waves = measure.read(job.folder / f"{transient_name(case, index)}.txt")
+            waves = read(job.folder / f"{transient_name(case, index)}.txt")
             results[(case, index)] = measure_transient(job, case, index, waves)
     return times
 
@@ -291,7 +293,7 @@ def static(config, chosen, cell, netlist):
     if folder.exists():
         shutil.rmtree(folder)
     states = logic.states(cell.name, cell.ports)
-    wall, cpu = ngspice(folder, "leakage.sp", deck.leakage_deck(cell, chosen, netlist, states,
+    wall, cpu = session(folder, "leakage.sp", deck.leakage_deck(cell, chosen, netlist, states,
                                                                  f"{cell.name} leakage at {chosen.name}"))
     text = (folder / "leakage.out").read_text(errors="replace")
     leakage = []
@@ -317,7 +319,7 @@ def static(config, chosen, cell, netlist):
                 name = f"cap-{pin}-{transient_name(logic.Case(held, edge), 0)}"
                 names[key] = name
                 transients.append(deck.Transient(name, held, pin, edge, cell.slews[0]))
-    more_wall, more_cpu = ngspice(folder, "capacitance.sp",
+    more_wall, more_cpu = session(folder, "capacitance.sp",
                                   deck.transient_deck(single, chosen, netlist, transients,
                                                       f"{cell.name} pin capacitance at {chosen.name}"))
     capacitance = {}
@@ -326,9 +328,9 @@ def static(config, chosen, cell, netlist):
         for (named, held, edge), name in names.items():
             if named != pin:
                 continue
-            waves = measure.read(folder / f"{name}.txt")
+            waves = read(folder / f"{name}.txt")
             begin, stop = deck.EDGE * 1e-9, waves.time[-1]
-            charge = measure.integral(waves.time, [-value for value in waves[f"i(v{pin.lower()}_0)"]], begin, stop)
+            charge = integral(waves.time, [-value for value in waves[f"i(v{pin.lower()}_0)"]], begin, stop)
             values.append(abs(charge) / chosen.vdd)
         capacitance[pin] = sum(values) / len(values) * 1e12
     return {"leakage": leakage, "capacitance": capacitance, "wall": wall + more_wall, "cpu": cpu + more_cpu}

@@ -5,9 +5,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import IteraError, levels, schematic, sizing
+from .. import IteraError, schematic
+from . import levels, sizing
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches"
 FOLDER = Path("build") / "benches"
 
@@ -129,7 +130,3 @@ def main(argv=None):
         print(f"itera: {error}", file=sys.stderr)
         return 1
     return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

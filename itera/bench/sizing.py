@@ -1,12 +1,11 @@
-import bisect
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import IteraError, levels
-from .char import measure
+from .. import IteraError, waves
+from . import levels
 
-DECK = Path(__file__).resolve().parents[1] / "benches" / "fa21_sizing.sp"
-CHAIN_DECK = Path(__file__).resolve().parents[1] / "benches" / "fa21_chain.sp"
+DECK = Path(__file__).resolve().parents[2] / "benches" / "fa21_sizing.sp"
+CHAIN_DECK = Path(__file__).resolve().parents[2] / "benches" / "fa21_chain.sp"
 CELL = "it_fa21"
 SUBCIRCUITS = ("it_inv_1", CELL)
 
@@ -40,27 +39,18 @@ class Result:
 
 def read_waves(path, names):
     """Columns v(name) of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    waves = measure.read(path)
-    return Waves(waves.time, {name: waves[f"v({name.lower()})"] for name in names})
+    found = waves.read(path)
+    return Waves(found.time, {name: found[f"v({name.lower()})"] for name in names})
 
 
-def value_at(waves, name, moment):
-    return measure.value_at(waves.time, waves.signals[name], moment)
+def value_at(traces, name, moment):
+    return waves.value_at(traces.time, traces.signals[name], moment)
 
 
-def crossings(waves, name, level, start, stop):
-    """Times in [start, stop) where the signal passes level, linearly interpolated."""
-    time, values = waves.time, waves.signals[name]
-    found = []
-    for index in range(max(bisect.bisect_left(time, start), 1), len(time)):
-        if time[index - 1] >= stop:
-            break
-        low, high = values[index - 1], values[index]
-        if (low - level) * (high - level) < 0 or (high == level and low != level):
-            moment = time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
-            if start <= moment < stop:
-                found.append(moment)
-    return found
+def crossings(traces, name, level, start, stop):
+    """Times in [start, stop) where the signal passes level."""
+    return [moment for moment, _ in waves.crossings(traces.time, traces.signals[name], level, start, stop)
+            if moment < stop]
 
 
 def patterns(waves, period, vectors, supply):

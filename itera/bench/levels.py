@@ -4,8 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import IteraError, cells, liberty, schematic
-from .char import logic
+from .. import IteraError, cells, liberty, schematic
+from ..char import logic
 
 # A valid 0 is below this fraction of the supply, a valid 1 above one minus it
 MARGIN = 0.1
@@ -26,7 +26,7 @@ def function(cell):
 
 FUNCTIONS = {cell: function(cell) for cell in ("it_xx11", "it_fa21")}
 
-DECK = Path(__file__).resolve().parents[1] / "tests" / "cases" / "adder_levels.sp"
+DECK = Path(__file__).resolve().parents[2] / "tests" / "cases" / "adder_levels.sp"
 SUBCIRCUITS = ("it_inv_1", "it_xx11", "it_fa21")
 
 
@@ -198,7 +198,7 @@ def table(levels):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m itera.levels",
+    parser = argparse.ArgumentParser(prog="python -m itera.bench.levels",
                                      description="judge the levels in a stored output of the level testbench")
     parser.add_argument("output", type=Path, metavar="FILE")
     parser.add_argument("--corner", default="typ", choices=sorted(schematic.CORNERS))

@@ -44,7 +44,7 @@ A passive carry stage loads its driver with diffusion and gate capacitance that 
 
 ## Output levels at the slow corner
 
-The level testbench (tests/cases/adder_levels.sp) drives it_xx11 through the 13 vectors that visit all 12 transitions of A and B, and it_fa21 through the 57 vectors of the sizing bench, with ideal 50 ps ramps and a vector every 4 ns. Each output drives one it_inv_1, and every level is read 10 ps before the next vector. `itera.levels` reads the printed levels and accepts a valid 0 below 10% and a valid 1 above 90% of the supply, each equal to the logic function. `make bench NAME=adder_levels CORNER=slow` (mos_ss, 1.08 V, 125 C) found every output of both cells valid and right in every pattern, and `make bench NAME=adder_levels` found the same at typ. `python -m itera.levels FILE --corner slow` judges a stored output again. The table gives each output's worst levels over all vectors at slow.
+The level testbench (tests/cases/adder_levels.sp) drives it_xx11 through the 13 vectors that visit all 12 transitions of A and B, and it_fa21 through the 57 vectors of the sizing bench, with ideal 50 ps ramps and a vector every 4 ns. Each output drives one it_inv_1, and every level is read 10 ps before the next vector. `itera.bench.levels` reads the printed levels and accepts a valid 0 below 10% and a valid 1 above 90% of the supply, each equal to the logic function. `make bench NAME=adder_levels CORNER=slow` (mos_ss, 1.08 V, 125 C) found every output of both cells valid and right in every pattern, and `make bench NAME=adder_levels` found the same at typ. `python -m itera.bench.levels FILE --corner slow` judges a stored output again. The table gives each output's worst levels over all vectors at slow.
 
 | Cell | Output | Highest low | Lowest high |
 |---|---|---|---|
