@@ -20,6 +20,7 @@ CELLS = {
     "it_xx11": Logic({"X": "(A^B)", "XN": "!(A^B)"}, passed=("X", "XN")),
     "it_fa21": Logic({"S": "(A^B^CI)", "CO": "((A&B)|(A&CI)|(B&CI))"}, passed=("S", "CO")),
     "sg13g2_inv_1": Logic({"Y": "!(A)"}),
+    "sg13g2_buf_1": Logic({"X": "A"}),
     "sg13g2_xor2_1": Logic({"X": "(A^B)"}),
     "sg13g2_mux2_1": Logic({"X": "(!S*A0)+(S*A1)"}),
 }
