@@ -5,7 +5,8 @@ PYTHON = $(VENV)/bin/python
 TIMES = build/times.txt
 TIMED = /usr/bin/time -a -o $(TIMES) -f
 
-.PHONY: venv test pytest cells check char corners block route kitref signoff views bench benches report clean
+.PHONY: venv test pytest cells check char corners block route kitref itera pytest-itera signoff views bench benches \
+	report clean
 
 # PYTHON ENVIRONMENT
 # The stamp is newer than requirements.txt once the venv holds what it lists.
@@ -17,13 +18,20 @@ $(VENV)/stamp: requirements.txt
 	touch $@
 
 # TESTS AND SIGN-OFF
+# core, then kitref, then itera, whose energy bench reads the kit cells that kitref extracts
 test: venv
 	@mkdir -p build && rm -f $(TIMES)
-	$(MAKE) cells char block pytest signoff kitref; status=$$?; $(MAKE) --no-print-directory report; exit $$status
+	$(MAKE) cells char block pytest signoff kitref itera; status=$$?; $(MAKE) --no-print-directory report; \
+	  exit $$status
 
+# Tests marked itera read what the itera step builds, so they run in a pass of their own after it
 pytest: venv
 	@mkdir -p build
-	$(TIMED) "pytest                 wall %e s  cpu %U+%S s" $(PYTHON) -m pytest -q
+	$(TIMED) "pytest                 wall %e s  cpu %U+%S s" $(PYTHON) -m pytest -q -m "not itera"
+
+pytest-itera: venv
+	@mkdir -p build
+	$(TIMED) "pytest itera           wall %e s  cpu %U+%S s" $(PYTHON) -m pytest -q -m itera
 
 cells: venv
 	@mkdir -p build
@@ -75,12 +83,18 @@ kitref: venv
 	$(PYTHON) -m itera char --corner slow --config kitref
 	$(TIMED) "signoff run kitref       wall %e s  cpu %U+%S s" signoff run signoff/kitref.toml
 
+# The whole library in one configuration, so cells of every batch are abutted together
+itera: kitref
+	$(MAKE) --no-print-directory cells BATCH=itera
+	$(MAKE) --no-print-directory pytest-itera
+	$(TIMED) "signoff run itera        wall %e s  cpu %U+%S s" signoff run signoff/itera.toml
+
 signoff:
 	@mkdir -p build
 	$(TIMED) "signoff run $(BATCH)       wall %e s  cpu %U+%S s" signoff run signoff/$(BATCH).toml
 
 views:
-	mkdir -p lef && cp build/lef/itera_core.lef lef/
+	mkdir -p lef && cp build/lef/itera_core.lef build/lef/itera.lef lef/
 	mkdir -p lib && cp build/lib/itera_core_typ_1p20V_25C.lib build/lib/itera_core_slow_1p08V_125C.lib lib/
 	cp build/verilog/*.v verilog/
 	mkdir -p datasheets && cp build/datasheets/*.md build/datasheets/*.png datasheets/

@@ -111,7 +111,8 @@ def check_nets(cell, ports):
 
 # BATCHES
 MODULES = {"it_inv_1": "inv", "it_tap": "tie", "it_fill": "tie", "it_xx11": "adder", "it_fa21": "adder"}
-BATCHES = {"core": ["it_inv_1", "it_xx11", "it_fa21", "it_tap", "it_fill"]}
+CORE = ["it_inv_1", "it_xx11", "it_fa21", "it_tap", "it_fill"]
+BATCHES = {"core": CORE, "itera": CORE}
 
 
 def batch(name):
