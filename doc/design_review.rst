@@ -101,8 +101,8 @@ The first round of review read the specification and the plan and worked concret
      - Once more cells are committed, core's ``[[rebuilt]]`` over lef/*.lef and verilog/*.v finds files that CI has not rebuilt when core runs first, and core fails on a clean clone only.
      - major
      - One library LEF a configuration (lef/itera_core.lef), and core's ``[[rebuilt]]`` names its own files one by one.
-     - a clean-clone ``.ci/run`` of a throwaway branch with a view of a cell outside core committed (doc/block.md names none; the closing note of the landing gives the run)
-     - run once, before landing
+     - a clean-clone ``.ci/run`` of a throwaway branch that commits verilog/it_inv_4.v and datasheets/it_inv_4.md beside commit 4f815b9: core's ``rebuilt`` compared its own 13 views and ended SIGNOFF PASS
+     - run once, before landing; the branch was not kept
 
 
 The reviewers also suspected that Magic's generator defaults (Via1, Metal2 and D, S, G text on every terminal) would disturb LVS and routing. The generator turns them off, and the ``lvs`` items of it_inv_1, it_xx11 and it_fa21 run on the result in CI.

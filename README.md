@@ -45,17 +45,23 @@ The library is for structural instantiation, and is no synthesis target. Yosys's
 
 ## CI budget
 
-Measured in build/times.txt of `.ci/run` on a clean clone of commit 0f12ed4 with 8 cores, `make test` 565 s wall in all:
+Printed by `python -m itera.budget` (which `make test` runs last) from build/times.txt of `.ci/run` on a clean clone of commit 4f815b9, on 2026-12-20 on this machine with 8 cores. A second clean-clone run shared the cores, so the wall times are about twice those of an idle machine. `make test` took 992 s.
 
 | Step | Wall | CPU |
 |---|---|---|
-| Install, Python venv | 13 s | |
-| Cells, core | 1.3 s | 2.9 s |
-| Characterisation, core, typ and slow | 296 s | 32.2 min |
-| Core block, place, route and stream | 9.3 s | 8.9 s |
-| pytest | 108 s | 111 s |
-| signoff core | 31 s | 183 s |
-| Characterisation and signoff, kitref | 106 s | 10.0 min |
+| cells core | 1 s | 0.0 min |
+| char typ core total | 265 s | 16.2 min |
+| char slow core total | 276 s | 17.5 min |
+| block core place, route | 10 s | 0.2 min |
+| block core stream | 0 s | 0.0 min |
+| pytest | 151 s | 2.6 min |
+| signoff run core | 102 s | 4.1 min |
+| char typ kitref total | 87 s | 4.8 min |
+| char slow kitref total | 76 s | 4.1 min |
+| signoff run kitref | 10 s | 0.6 min |
+| all steps | 979 s | 50.0 min |
+
+The Python install took 13 s before these steps. On a 2-core machine the 50 CPU-minutes would take about 25 minutes of wall time.
 
 ## Tools
 
