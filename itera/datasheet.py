@@ -15,6 +15,9 @@ DIRECTIONS = ("input", "output")
 EDGES = ("rise", "fall")
 GENERATOR = "python -m itera char"
 
+# Full adders, whose energy per add the study bench measures
+ADDERS = ("it_fa21", "it_fa20tg", "it_fa28")
+
 DESCRIPTIONS = {
     "it_inv_1": "Inverter, one unit of drive.",
     "it_xx11": "Exclusive OR and its complement from one cell of eleven transistors.",
@@ -354,6 +357,9 @@ def page(cell_name, libraries, gds_path, picture_path, kit_path):
                          "beyond leakage and the load. The charge comes from the input, which couples into the "
                          "supply through the capacitance of the gates and wires on the rail and, on pass-gate arcs, "
                          "charges a node through a pass device that then discharges into the supply.")
+        if cell_name in ADDERS:
+            notes.append("The energy per add in a fixture of drivers and loads, beside the kit's own adder, is in "
+                         "doc/study.md.")
         if notes:
             lines += [" ".join(notes), ""]
 

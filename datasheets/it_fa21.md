@@ -57,7 +57,7 @@ Beside each default arc the Liberty holds one arc for each side state in which t
 | CI to CO | rise | 96.6 | 7.8 | 69.7 | 94.8 | 138.3 | 170.5 | -0.28 | -0.21 |
 | CI to CO | fall | 96.6 | 7.8 | 70.3 | 95.3 | 115.4 | 146.7 | 2.56 | 2.09 |
 
-An input edge that moves two outputs is one event, and its energy is split evenly over the arcs of both outputs. A negative energy means that the event returned more charge to the supply than it drew, beyond leakage and the load. The charge comes from the input, which couples into the supply through the capacitance of the gates and wires on the rail and, on pass-gate arcs, charges a node through a pass device that then discharges into the supply.
+An input edge that moves two outputs is one event, and its energy is split evenly over the arcs of both outputs. A negative energy means that the event returned more charge to the supply than it drew, beyond leakage and the load. The charge comes from the input, which couples into the supply through the capacitance of the gates and wires on the rail and, on pass-gate arcs, charges a node through a pass device that then discharges into the supply. The energy per add in a fixture of drivers and loads, beside the kit's own adder, is in doc/study.md.
 
 ## Leakage
 
