@@ -46,10 +46,15 @@ char: cells
 	$(PYTHON) -m itera char --corner typ --config $(BATCH)
 	$(PYTHON) -m itera char --corner slow --config $(BATCH)
 
-# Every corner file, the study corners too; CI runs only typ and slow.
+# Every corner file, the study corners too; CI runs only typ and slow. The energy bench runs here outside
+# signoff, with its own header, on the kit cells that signoff extracts for kitref.
 corners: cells
+	signoff extract signoff/kitref.toml sg13g2_buf_1 sg13g2_inv_1 sg13g2_xor2_1 sg13g2_mux2_1
 	for corner in $(basename $(notdir $(wildcard corners/*.toml))); do \
 	  $(PYTHON) -m itera char --corner $$corner --config $(BATCH) || exit 1; \
+	  mkdir -p build/energy/$$corner; \
+	  $(PYTHON) -m itera.bench.energy --corner $$corner > build/energy/$$corner/figures.txt || exit 1; \
+	  cat build/energy/$$corner/figures.txt; \
 	done
 
 # ROUTED BLOCK
