@@ -5,7 +5,7 @@ PYTHON = $(VENV)/bin/python
 TIMES = build/times.txt
 TIMED = /usr/bin/time -a -o $(TIMES) -f
 
-.PHONY: venv test pytest cells check char corners block route kitref itera pytest-itera signoff views bench benches \
+.PHONY: venv test pytest cells check char corners block route kitref itera pytest-itera ripple signoff views bench benches \
 	report clean
 
 # PYTHON ENVIRONMENT
@@ -55,7 +55,13 @@ corners: cells
 	  mkdir -p build/energy/$$corner; \
 	  $(PYTHON) -m itera.bench.energy --corner $$corner > build/energy/$$corner/figures.txt || exit 1; \
 	  cat build/energy/$$corner/figures.txt; \
+	  $(PYTHON) -m itera.bench.ripple --corner $$corner || exit 1; \
 	done
+
+# The carry ripple of eight extracted stages of each adder style, for the study
+ripple: venv
+	$(PYTHON) -m itera.bench.ripple --corner typ
+	$(PYTHON) -m itera.bench.ripple --corner slow
 
 # ROUTED BLOCK
 # make block builds the library views first. make route places and routes from what build/ holds now,
