@@ -103,6 +103,18 @@ The first round of review read the specification and the plan and worked concret
      - One library LEF a configuration (lef/itera_core.lef), and core's ``[[rebuilt]]`` names its own files one by one.
      - a clean-clone ``.ci/run`` of a throwaway branch that commits verilog/it_inv_4.v and datasheets/it_inv_4.md beside commit 4f815b9: core's ``rebuilt`` compared its own 13 views and ended SIGNOFF PASS
      - run once, before landing; the branch was not kept
+   * - R3-6
+     - The energy fixture drove the adders from sg13g2_buf_1, which no step extracted, so the bench would have fallen back to the kit's schematic on the path that carries three quarters of it_fa21's energy.
+     - major
+     - sg13g2_buf_1 joins kitref's cells, so every kit cell of the fixture is the netlist that ``signoff extract signoff/kitref.toml`` writes from the kit's layout, and kitref runs before itera in CI.
+     - kitref's ``reference`` check, now over sg13g2_buf_1 too (median 1.52% at typ and 1.19% at slow); the energy bench reads build/extracted/sg13g2_buf_1.spice and fails with one line without it (tests/test_energy.py)
+     - in CI
+   * - R3-8
+     - Bench ``minutes`` set from an 8-core wall time would time out on a 2-core machine. The periodic energy run, as first written, did not take away the drivers' own energy, which would put the two methods about 37% apart.
+     - major
+     - ``minutes = 10`` for the energy bench, against 3.5 CPU-minutes for one corner, all of it on one thread a session. Both methods take away the reference drivers, which share the ramps and drive nothing.
+     - the energy bench's gap rows at typ and slow (0.011% and 0.052% at most), and the bench's own line in build/times.txt
+     - in CI
 
 
 The reviewers also suspected that Magic's generator defaults (Via1, Metal2 and D, S, G text on every terminal) would disturb LVS and routing. The generator turns them off, and the ``lvs`` items of it_inv_1, it_xx11 and it_fa21 run on the result in CI.
