@@ -12,7 +12,13 @@ This writes `build/CELL.gds` for each drawn cell, the merged `build/core.gds`, a
 
     make test
 
-It builds the core batch, characterises it at typ and slow (`make char`), places and routes the core block (`make block`), runs pytest, runs `signoff run signoff/core.toml` whole, characterises the kit reference cells and runs `signoff run signoff/kitref.toml` (`make kitref`), then prints `signoff/pending` and `build/times.txt`. Some tests read build/extracted, build/lib and build/block, so `make pytest` on its own needs `make block` first, which builds and characterises the cells before it places them. Both commands first make `.venv` from requirements.txt when it is missing or older than that file, so a fresh clone needs no other set-up.
+It runs the three configurations in order, and stops at the first that fails:
+
+- core: builds the core batch, characterises it at typ and slow (`make char`), places and routes the core block (`make block`), runs pytest and then `signoff run signoff/core.toml` whole;
+- kitref: characterises the kit reference cells and runs `signoff run signoff/kitref.toml` (`make kitref`);
+- itera: builds every cell of the library with lef/itera.lef, runs the second pytest pass (tests marked `itera`, which read the kit cells that kitref extracts) and `signoff run signoff/itera.toml`, whose energy bench measures energy per add at typ and slow (doc/study.md).
+
+It then prints `signoff/pending`, `build/times.txt` and the budget read from it. Some tests read build/extracted, build/lib and build/block, so `make pytest` on its own needs `make block` first, which builds and characterises the cells before it places them. Both commands first make `.venv` from requirements.txt when it is missing or older than that file, so a fresh clone needs no other set-up.
 
 Inside the venv (`. .venv/bin/activate`) the generator also runs directly:
 
@@ -27,21 +33,23 @@ Other targets:
 |---|---|
 | `make check` | builds the core cells and runs signoff's drc, abutment, lvs, lef and original on them (`python -m itera check`) |
 | `make char` | characterises the core cells at typ and slow into build/lib, with Verilog and datasheets (doc/characterisation.md); `python -m itera char --corner typ --vdd 1.0` characterises at another supply |
-| `make corners` | characterises at every corner of corners/, the fast and study corners too |
+| `make corners` | characterises at every corner of corners/, the fast and study corners too, and runs the energy bench and the carry ripple at each |
+| `make itera` | runs kitref, builds every cell with lef/itera.lef, runs the second pytest pass and `signoff run signoff/itera.toml` |
+| `make ripple` | the carry ripple through eight extracted stages of it_fa21 and of the kit adder, at typ and slow (doc/study.md) |
 | `make block` | builds and characterises the cells, places and routes the core block with OpenROAD and streams its GDS (doc/block.md) |
 | `make route` | places, routes and streams the core block from what build/ holds now, without rebuilding the cells or the Liberty |
-| `make kitref` | characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 and runs `signoff run signoff/kitref.toml` |
-| `make views` | copies the library LEF into lef/, the typ and slow Liberty into lib/, build/verilog into verilog/ and build/datasheets into datasheets/ |
+| `make kitref` | characterises sg13g2_inv_1, sg13g2_buf_1, sg13g2_xor2_1 and sg13g2_mux2_1 and runs `signoff run signoff/kitref.toml` |
+| `make views` | copies the library LEFs into lef/, the typ and slow Liberty into lib/, build/verilog into verilog/ and build/datasheets into datasheets/ |
 | `make bench NAME=inv_fo4 [CORNER=slow]` | runs one deck in build/benches/NAME (NAME-slow at slow), beside the kit's .spiceinit, on one ngspice thread, prints the table read from its output, and keeps both in NAME.out there |
 | `make benches` | every bench at typ, and those that take a corner at slow too, as many at once as there are cores |
 
-The benches are inv_fo4, adder16_slice and fa21_sizing, fa21_chain from benches/, and adder_levels from tests/cases/.
+The benches are inv_fo4, adder16_slice and fa21_sizing, fa21_chain from benches/, and adder_levels from tests/cases/. The energy bench runs inside `signoff run signoff/itera.toml` at every corner of the lock, and by hand as `python -m itera.bench.energy --corner slow`.
 
 The library is for structural instantiation, and is no synthesis target. Yosys's `abc -liberty lib/itera_core_typ_1p20V_25C.lib` stops with "ABC failed" on a two-gate design, and ABC's `read_lib` finds no buffer, no AND2, NAND2, OR2 or NOR2, and two multi-output cells (it_xx11 and it_fa21). Blocks are written as structural Verilog netlists of the cells (flow/core/core_block.v).
 
 ## Sign-off
 
-`signoff` is the project's sign-off. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The core and kitref configurations end SIGNOFF PASS today. signoff/pending still lists the cells, structures, proofs and faults of later stages, which have no configuration yet. `signoff/core.limits.toml` is a locked copy of the specification's part of the configuration, and `signoff run` compares it with the lock.
+`signoff` is the project's sign-off. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The core and kitref configurations end SIGNOFF PASS today. itera ends SIGNOFF OPEN, with only the lock's binding rows of later stages pending (the rival adders' energy and every ring). signoff/pending also lists the cells, structures, proofs and faults of later stages. `signoff/NAME.limits.toml` are locked copies of the specification's part of each configuration, and `signoff run` compares them with the lock.
 
 ## CI budget
 
