@@ -48,8 +48,12 @@ def read(path):
             raise IteraError(f"{path} line {number} holds a word that is not a number") from None
         if not all(math.isfinite(value) for value in values):
             raise IteraError(f"{path} line {number} holds a value that is not finite")
-        if rows and values[0] <= rows[-1][0]:
+        if rows and values[0] < rows[-1][0]:
             raise IteraError(f"{path} line {number} goes back in time")
+        # ngspice can write a breakpoint's time twice at eight digits; the later row stands
+        if rows and values[0] == rows[-1][0]:
+            rows[-1] = values
+            continue
         rows.append(values)
     if len(rows) < 2:
         raise IteraError(f"{path} holds fewer than two time points")

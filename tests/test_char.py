@@ -215,6 +215,16 @@ def test_garbled_waveform_files_fail(tmp_path):
     assert list(waves.read(path).columns) == ["time", "v(y_0)", "i(vvdd_0)"]
 
 
+def test_a_time_written_twice_keeps_the_later_row_and_a_step_back_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time v(y_0)\n 0 1.2\n 1.14e-07 0.5\n 1.14e-07 0.4\n")
+    traces = waves.read(path)
+    assert traces.time == [0, 1.14e-07] and traces["v(y_0)"] == [1.2, 0.4]
+    path.write_text(" time v(y_0)\n 0 1.2\n 1.14e-07 0.5\n 1.13e-07 0.4\n")
+    with pytest.raises(IteraError, match="line 4 goes back in time"):
+        waves.read(path)
+
+
 # NETLISTS AND CORNERS
 
 def test_missing_or_garbled_netlists_fail_in_one_line(tmp_path):
