@@ -112,8 +112,8 @@ The first round of review read the specification and the plan and worked concret
    * - R3-8
      - Bench ``minutes`` set from an 8-core wall time would time out on a 2-core machine. The periodic energy run, as first written, did not take away the drivers' own energy, which would put the two methods about 37% apart.
      - major
-     - ``minutes = 10`` for the energy bench, against 3.5 CPU-minutes for one corner, all of it on one thread a session. Both methods take away the reference drivers, which share the ramps and drive nothing.
-     - the energy bench's gap rows at typ and slow (0.011% and 0.052% at most), and the bench's own line in build/times.txt
+     - ``minutes = 10`` for the energy bench, against 3.9 CPU-minutes for one corner, all of it on one thread a session. Both methods take away the reference drivers, which share the ramps and drive nothing.
+     - the energy bench's gap rows at typ and slow, at most 0.011% for it_fa21 and 0.052% for the kit adder in the clean-clone run of d803102, and the bench's own lines in build/times.txt of that run (3.9 CPU-minutes at typ, 3.7 at slow)
      - in CI
 
 

@@ -53,23 +53,28 @@ The library is for structural instantiation, and is no synthesis target. Yosys's
 
 ## CI budget
 
-Printed by `python -m itera.budget` (which `make test` runs last) from build/times.txt of `.ci/run` on a clean clone of commit 4f815b9, on 2026-12-20 on this machine with 8 cores. A second clean-clone run shared the cores, so the wall times are about twice those of an idle machine. `make test` took 992 s.
+Printed by `python -m itera.budget` (which `make test` runs last) from build/times.txt of `.ci/run` on a clean clone of commit d803102, on 2026-12-20 on this machine with 8 cores and nothing else running. `make test` took 730 s.
 
 | Step | Wall | CPU |
 |---|---|---|
 | cells core | 1 s | 0.0 min |
-| char typ core total | 265 s | 16.2 min |
-| char slow core total | 276 s | 17.5 min |
-| block core place, route | 10 s | 0.2 min |
+| char typ core total | 148 s | 16.1 min |
+| char slow core total | 135 s | 14.9 min |
+| block core place, route | 7 s | 0.1 min |
 | block core stream | 0 s | 0.0 min |
-| pytest | 151 s | 2.6 min |
-| signoff run core | 102 s | 4.1 min |
-| char typ kitref total | 87 s | 4.8 min |
-| char slow kitref total | 76 s | 4.1 min |
-| signoff run kitref | 10 s | 0.6 min |
-| all steps | 979 s | 50.0 min |
+| pytest | 126 s | 2.2 min |
+| signoff run core | 37 s | 3.4 min |
+| char typ kitref total | 48 s | 4.5 min |
+| char slow kitref total | 48 s | 4.6 min |
+| signoff run kitref | 11 s | 0.8 min |
+| cells itera | 1 s | 0.0 min |
+| pytest itera | 33 s | 0.6 min |
+| bench energy slow_1p08V_125C | 104 s | 3.7 min |
+| bench energy typ_1p20V_25C | 104 s | 3.9 min |
+| signoff run itera | 120 s | 11.0 min |
+| all steps | 925 s | 65.9 min |
 
-The Python install took 13 s before these steps. On a 2-core machine the 50 CPU-minutes would take about 25 minutes of wall time.
+The energy bench runs inside `signoff run itera`, so its rows are part of that step's time, and "all steps" counts them twice: the CPU of the run is about 58 minutes. The Python install took 13 s before these steps. On a 2-core machine the 58 CPU-minutes would take about 30 minutes of wall time.
 
 ## Tools
 
