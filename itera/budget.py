@@ -35,12 +35,15 @@ def steps(rows):
 
 
 def table(rows):
+    """The steps and their sum. A bench line is written by a bench that signoff runs, so its time lies inside
+    a signoff step's and is left out of the sum."""
     chosen = steps(rows)
     lines = ["| Step | Wall | CPU |", "|---|---|---|"]
     for label, wall, cpu in chosen:
         lines.append(f"| {label} | {wall:.0f} s | {cpu / 60:.1f} min |")
-    wall, cpu = sum(row[1] for row in chosen), sum(row[2] for row in chosen)
-    lines.append(f"| all steps | {wall:.0f} s | {cpu / 60:.1f} min |")
+    counted = [row for row in chosen if not row[0].startswith("bench ")]
+    wall, cpu = sum(row[1] for row in counted), sum(row[2] for row in counted)
+    lines.append(f"| all steps, benches inside signoff counted once | {wall:.0f} s | {cpu / 60:.1f} min |")
     return "\n".join(lines)
 
 

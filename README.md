@@ -72,9 +72,9 @@ Printed by `python -m itera.budget` (which `make test` runs last) from build/tim
 | bench energy slow_1p08V_125C | 104 s | 3.7 min |
 | bench energy typ_1p20V_25C | 104 s | 3.9 min |
 | signoff run itera | 120 s | 11.0 min |
-| all steps | 925 s | 65.9 min |
+| all steps, benches inside signoff counted once | 717 s | 58.3 min |
 
-The energy bench runs inside `signoff run itera`, so its rows are part of that step's time, and "all steps" counts them twice: the CPU of the run is about 58 minutes. The Python install took 13 s before these steps. On a 2-core machine the 58 CPU-minutes would take about 30 minutes of wall time.
+The energy bench runs inside `signoff run itera`, so its rows are part of that step's time and the sum leaves them out. The Python install took 13 s before these steps. On a 2-core machine the 58 CPU-minutes would take about 30 minutes of wall time.
 
 ## Tools
 
