@@ -63,16 +63,26 @@ ripple: venv
 	$(PYTHON) -m itera.bench.ripple --corner typ
 	$(PYTHON) -m itera.bench.ripple --corner slow
 
-# ROUTED BLOCK
+# ROUTED BLOCKS
 # make block builds the library views first. make route places and routes from what build/ holds now,
 # and removes the previous results before OpenROAD starts, so a failed run leaves nothing to judge.
+# BLOCK_NAME picks the block: core (the core cells) or itera (every row cell of the library).
 KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 KIT_MAP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
-BLOCK = build/block/core
-BLOCK_TOP = core_block
+BLOCK_NAME ?= core
+BLOCK = build/block/$(BLOCK_NAME)
+BLOCK_TOP = $(BLOCK_NAME)_block
+ifeq ($(BLOCK_NAME),itera)
+BLOCK_LEFS = build/lef/itera.lef
+BLOCK_LIB = build/lib/itera_core_typ_1p20V_25C.lib build/lib/itera_logic_typ_1p20V_25C.lib
+BLOCK_CELLS = build/itera.gds
+BLOCK_UTILIZATION = 85
+else
 BLOCK_LEFS = build/lef/itera_core.lef
 BLOCK_LIB = build/lib/itera_core_typ_1p20V_25C.lib
+BLOCK_CELLS = build/core.gds
 BLOCK_UTILIZATION = 90
+endif
 
 block: cells char
 	$(MAKE) --no-print-directory route
@@ -80,13 +90,13 @@ block: cells char
 route: venv
 	@mkdir -p $(BLOCK)
 	rm -f $(BLOCK)/$(BLOCK_TOP).odb $(BLOCK)/$(BLOCK_TOP).def $(BLOCK)/$(BLOCK_TOP).gds $(BLOCK)/route_drc.rpt
-	TECH_LEF=$(KIT_LEF) LEFS="$(BLOCK_LEFS)" LIBERTY=$(BLOCK_LIB) NETLIST=flow/core/$(BLOCK_TOP).v TOP=$(BLOCK_TOP) \
-	  PINS=flow/core/pins.tcl UTILIZATION=$(BLOCK_UTILIZATION) OUT=$(BLOCK) \
-	  $(TIMED) "block core place, route  wall %e s  cpu %U+%S s" openroad -no_init -exit flow/core/block.tcl \
+	TECH_LEF=$(KIT_LEF) LEFS="$(BLOCK_LEFS)" LIBERTY="$(BLOCK_LIB)" NETLIST=flow/$(BLOCK_NAME)/$(BLOCK_TOP).v \
+	  TOP=$(BLOCK_TOP) PINS=flow/$(BLOCK_NAME)/pins.tcl UTILIZATION=$(BLOCK_UTILIZATION) OUT=$(BLOCK) \
+	  $(TIMED) "block $(BLOCK_NAME) place, route  wall %e s  cpu %U+%S s" openroad -no_init -exit flow/platform/block.tcl \
 	  > $(BLOCK)/openroad.log 2>&1 || { rm -f $(BLOCK)/$(BLOCK_TOP).odb $(BLOCK)/$(BLOCK_TOP).def; tail -20 $(BLOCK)/openroad.log; exit 1; }
 	grep -E "^floorplan:|Number of violations|stdCellPinNoAp|Total wire length =|ANT-000|Design area" $(BLOCK)/openroad.log | uniq
-	$(TIMED) "block core stream        wall %e s  cpu %U+%S s" $(PYTHON) flow/stream.py $(BLOCK)/$(BLOCK_TOP).def \
-	  $(BLOCK)/$(BLOCK_TOP).gds --top $(BLOCK_TOP) --map $(KIT_MAP) --cells build/core.gds --lef $(KIT_LEF) $(BLOCK_LEFS)
+	$(TIMED) "block $(BLOCK_NAME) stream        wall %e s  cpu %U+%S s" $(PYTHON) flow/stream.py $(BLOCK)/$(BLOCK_TOP).def \
+	  $(BLOCK)/$(BLOCK_TOP).gds --top $(BLOCK_TOP) --map $(KIT_MAP) --cells $(BLOCK_CELLS) --lef $(KIT_LEF) $(BLOCK_LEFS)
 
 kitref: venv
 	@mkdir -p build
@@ -97,6 +107,8 @@ kitref: venv
 # The whole library in one configuration, so cells of every batch are abutted together
 itera: kitref
 	$(MAKE) --no-print-directory cells BATCH=itera
+	$(MAKE) --no-print-directory char BATCH=logic
+	$(MAKE) --no-print-directory route BLOCK_NAME=itera
 	$(MAKE) --no-print-directory pytest-itera
 	$(TIMED) "signoff run itera        wall %e s  cpu %U+%S s" signoff run signoff/itera.toml
 
@@ -106,7 +118,8 @@ signoff:
 
 views:
 	mkdir -p lef && cp build/lef/itera_core.lef build/lef/itera.lef lef/
-	mkdir -p lib && cp build/lib/itera_core_typ_1p20V_25C.lib build/lib/itera_core_slow_1p08V_125C.lib lib/
+	mkdir -p lib && cp build/lib/itera_core_typ_1p20V_25C.lib build/lib/itera_core_slow_1p08V_125C.lib \
+	  build/lib/itera_logic_typ_1p20V_25C.lib build/lib/itera_logic_slow_1p08V_125C.lib lib/
 	cp build/verilog/*.v verilog/
 	mkdir -p datasheets && cp build/datasheets/*.md build/datasheets/*.png datasheets/
 

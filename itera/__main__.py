@@ -35,7 +35,7 @@ def command_char(args):
     path, wall, cpu = run.run(args.config, args.corner, only=args.only, cores=args.cores, vdd=args.vdd)
     print(f"{path}: {wall:.1f} s wall, {cpu / 60:.2f} CPU-minutes")
     # Views come from the corners at their own supplies only
-    if args.config == "core" and run.deck.corner(args.corner, args.vdd) == run.deck.corner(args.corner):
+    if args.config != "kitref" and run.deck.corner(args.corner, args.vdd) == run.deck.corner(args.corner):
         for written in views.write(args.config):
             print(written)
     return 0

@@ -53,6 +53,8 @@ def specify(cell, point=POINT, inputs=None, outputs=None):
         if arc.related not in inputs or arc.pin not in outputs:
             raise IteraError(f"{cell.name}: arc {arc.related} to {arc.pin} is not from an input to an output")
 
+    if not cell.arcs:
+        return []
     lines = ["  specify"]
     stated = None
     for pin in outputs:
@@ -107,8 +109,9 @@ def module(cell_name, library, point=POINT):
         if not function:
             raise IteraError(f"{cell_name}: output {name} has no function in {library.source}")
         lines.append(f"  assign {name} = {expression(function, inputs)};")
-    lines.append("")
-    lines += specify(cell, point, inputs, outputs)
+    paths = specify(cell, point, inputs, outputs)
+    if paths:
+        lines += [""] + paths
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 

@@ -26,7 +26,7 @@ def row_cells():
 
 
 def platform_files():
-    return {path.name: path.read_text() for path in PLATFORM.glob("*.tcl")}
+    return {path.name: path.read_text() for path in PLATFORM.glob("*.tcl") if path.name != "block.tcl"}
 
 
 def with_platform(script, platform):
@@ -52,21 +52,21 @@ def missing(netlist, script, platform=None):
 
 
 def test_the_block_uses_every_row_cell():
-    assert missing((FLOW / "core_block.v").read_text(), (FLOW / "block.tcl").read_text()) == []
+    assert missing((FLOW / "core_block.v").read_text(), (PLATFORM / "block.tcl").read_text()) == []
 
 
 @pytest.mark.parametrize("cell", ["it_xx11", "it_inv_1"])
 def test_a_netlist_without_a_row_cell_is_caught(cell):
     netlist = "\n".join(line for line in (FLOW / "core_block.v").read_text().splitlines()
                         if not line.strip().startswith(f"{cell} "))
-    assert missing(netlist, (FLOW / "block.tcl").read_text()) == [cell]
+    assert missing(netlist, (PLATFORM / "block.tcl").read_text()) == [cell]
 
 
 @pytest.mark.parametrize("name, command, cell", [("taps.tcl", "place_endcaps", "it_tap"),
                                                  ("fill.tcl", "filler_placement", "it_fill")])
 def test_a_script_without_taps_or_filler_is_caught(name, command, cell):
     netlist = (FLOW / "core_block.v").read_text()
-    script = (FLOW / "block.tcl").read_text()
+    script = (PLATFORM / "block.tcl").read_text()
     unsourced = script.replace(f"source [file join $platform {name}]", "")
     assert unsourced != script
     assert missing(netlist, unsourced) == [cell]
@@ -133,7 +133,7 @@ def test_the_block_is_built_after_the_cells_and_the_liberty_and_starts_clean():
     order = ["-m itera cells", "-m itera char --corner typ", "rm -f build/block/core/core_block.odb", "openroad -no_init"]
     assert all(step in text for step in order), text
     assert [text.index(step) for step in order] == sorted(text.index(step) for step in order), text
-    assert 'LEFS="build/lef/itera_core.lef"' in text and "LIBERTY=build/lib/itera_core_typ_1p20V_25C.lib" in text
+    assert 'LEFS="build/lef/itera_core.lef"' in text and 'LIBERTY="build/lib/itera_core_typ_1p20V_25C.lib"' in text
 
 
 def test_a_routing_violation_left_writes_nothing(tmp_path):
@@ -147,7 +147,7 @@ def test_a_routing_violation_left_writes_nothing(tmp_path):
                        LIBERTY=str(ROOT / "build" / "lib" / "itera_core_typ_1p20V_25C.lib"),
                        NETLIST=str(FLOW / "core_block.v"), TOP="core_block", PINS=str(FLOW / "pins.tcl"),
                        UTILIZATION="89", OUT=str(tmp_path))
-    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tmp_path / "flow" / "core" / "block.tcl")],
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tmp_path / "flow" / "platform" / "block.tcl")],
                             cwd=tmp_path, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert result.returncode == 1
     assert [line for line in result.stdout.splitlines() if line.startswith("block:")] == [

@@ -306,6 +306,24 @@ def test_state_dependent_arcs_read_back_with_their_conditions(tmp_path):
     assert (table.index_1, table.index_2) == (deck.PASS_SLEWS, deck.PASS_LOADS)
 
 
+def test_a_tie_cell_has_its_constant_and_one_leakage(tmp_path):
+    result = {"name": "it_tiehi", "ports": ("HI", "VDD", "VSS"), "inputs": (), "area": 4.4352,
+              "leakage": [((), 31.5)], "capacitance": {}, "slews": deck.SLEWS, "loads": {"HI": deck.LOADS},
+              "arcs": {}}
+    path = tmp_path / "tie.lib"
+    path.write_text(library.write("itera_test_typ_1p20V_25C", deck.corner("typ"), [result]))
+    cell = liberty.read(path).cell("it_tiehi")
+    assert cell.pins["HI"].function == "1" and cell.pins["HI"].direction == "output"
+    assert cell.leakage == () and cell.cell_leakage == pytest.approx(31.5)
+    assert cell.arcs == () and cell.power == ()
+    assert "when" not in path.read_text()
+
+
+def test_a_part_takes_its_batch_and_the_configuration_that_lists_it():
+    assert run.listed("logic") == ["it_inv_4", "it_buf_2", "it_tiehi", "it_tielo"]
+    assert run.signed("logic") == "itera" and run.signed("core") == "core"
+
+
 def test_a_grid_with_no_template_fails(tmp_path):
     with pytest.raises(IteraError, match="no table template for slews"):
         library.template_name("delay", deck.SLEWS, deck.PASS_LOADS)

@@ -104,9 +104,11 @@ def cell_group(result):
     leakage, slews = result["leakage"], result["slews"]
     lines = [f"  cell ({name}) {{", f"    area : {result['area']:.4f};",
              f"    cell_leakage_power : {sum(value for _, value in leakage) / len(leakage):.6g};"]
+    # A cell with no input has one state, which cell_leakage_power holds
     for state, value in leakage:
-        lines += ["    leakage_power () {", f"      value : {value:.6g};", f"      when : \"{logic.when(state)}\";",
-                  "    }"]
+        if state:
+            lines += ["    leakage_power () {", f"      value : {value:.6g};", f"      when : \"{logic.when(state)}\";",
+                      "    }"]
     for port in result["ports"]:
         if port in cell.outputs:
             loads = result["loads"][port]

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import IteraError, kit
+from .. import IteraError, cells, kit
 from ..ngspice import batch, spiceinit
 from ..waves import integral, read, value_at
 from ..liberty import Function
@@ -58,8 +58,20 @@ def devices(netlist):
 
 # CONFIGURATION
 
+# Liberty files of a part of a configuration: their cells come from the batch of that name, and are extracted
+# with the configuration that lists them
+PARTS = {"logic": "itera"}
+
+
+def signed(config):
+    """The sign-off configuration that extracts a Liberty's cells."""
+    return PARTS.get(config, config)
+
+
 def listed(config):
-    """Every cell of a sign-off configuration's [library]."""
+    """Every cell of a sign-off configuration's [library], or of a part's batch."""
+    if config in PARTS:
+        return cells.batch(config)
     path = Path("signoff") / f"{config}.toml"
     if not path.is_file():
         raise IteraError(f"no sign-off configuration {path}")
@@ -113,7 +125,7 @@ def describe(name, netlist):
 def extract(config, names):
     if not shutil.which("signoff"):
         raise IteraError("'signoff' is not on PATH; the characteriser reads its extraction")
-    result = subprocess.run(["signoff", "extract", str(Path("signoff") / f"{config}.toml"), *names],
+    result = subprocess.run(["signoff", "extract", str(Path("signoff") / f"{signed(config)}.toml"), *names],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
@@ -304,6 +316,9 @@ def static(config, chosen, cell, netlist):
             raise IteraError(f"{folder / 'leakage.out'} has no leakage of state {pattern}")
         leakage.append((state, float(match.group(2)) * 1e12))
 
+    if not cell.inputs:
+        return {"leakage": leakage, "capacitance": {}, "wall": wall, "cpu": cpu}
+
     # one copy at the least loads, every side state, both edges, the sharpest slew
     single = deck.Cell(cell.name, cell.ports, cell.inputs, cell.outputs,
                        {output: loads[:1] for output, loads in cell.loads.items()}, cell.slews)
@@ -396,19 +411,18 @@ def run(config, corner_key, only=None, cores=None, vdd=None):
     if only:
         unknown = [name for name in only if name not in names]
         if unknown:
-            raise IteraError(f"{unknown[0]} is no characterised cell of signoff/{config}.toml: "
-                             f"use {', '.join(names)}")
+            raise IteraError(f"{unknown[0]} is no characterised cell of {config}: use {', '.join(names)}")
         names = list(only)
     extract(config, names)
-    cells = {name: describe(name, EXTRACTED / f"{name}.spice") for name in names}
+    described = {name: describe(name, EXTRACTED / f"{name}.spice") for name in names}
     jobs = [Job(config, chosen, cell, EXTRACTED / f"{name}.spice", pin, edge)
-            for name, cell in cells.items() for pin in cell.inputs for edge in ("rise", "fall")]
+            for name, cell in described.items() for pin in cell.inputs for edge in ("rise", "fall")]
     jobs.sort(key=lambda job: -job.cost)
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=cores or os.cpu_count() or 1) as pool:
         statics = {name: pool.submit(static, config, chosen, cell, EXTRACTED / f"{name}.spice")
-                   for name, cell in cells.items()}
+                   for name, cell in described.items()}
         futures = [(job, pool.submit(characterise, job)) for job in jobs]
         outcomes = [(job, future.result()) for job, future in futures]
         static_results = {name: future.result() for name, future in statics.items()}
@@ -424,7 +438,7 @@ def run(config, corner_key, only=None, cores=None, vdd=None):
     log_time(f"char {chosen.key} {config} total", wall, cpu)
 
     results = {}
-    for name, cell in cells.items():
+    for name, cell in described.items():
         own = [(job, record) for job, record in outcomes if job.cell.name == name]
         results[name] = assemble(cell, static_results[name], own)
         (FOLDER / config / chosen.key / name / "cell.json").write_text(json.dumps(serial(results[name]), indent=1))

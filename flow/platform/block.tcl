@@ -9,7 +9,7 @@ foreach name {TECH_LEF LEFS LIBERTY NETLIST TOP OUT UTILIZATION} {
 set top $::env(TOP)
 set out $::env(OUT)
 set utilization $::env(UTILIZATION)
-set platform [file join [file dirname [file dirname [file normalize [info script]]]] platform]
+set platform [file dirname [file normalize [info script]]]
 source [file join $platform config.tcl]
 
 # LIBRARY AND NETLIST
@@ -17,7 +17,9 @@ read_lef $::env(TECH_LEF)
 foreach lef $::env(LEFS) {
   read_lef $lef
 }
-read_liberty $::env(LIBERTY)
+foreach liberty $::env(LIBERTY) {
+  read_liberty $liberty
+}
 read_verilog $::env(NETLIST)
 link_design $top
 

@@ -1,6 +1,6 @@
 # Core block
 
-The core cells are placed and routed by OpenROAD in a small block before any other cell is drawn. The block is a 4-bit ripple-carry adder of it_fa21 with an it_xx11 propagate on bit 3 and pairs of it_inv_1 buffering the carry in, the sums and the carry out (flow/core/core_block.v). `make block` builds the cells and their Liberty (`make cells char`) and then runs `make route`, which places and routes the block with flow/core/block.tcl and streams it with flow/stream.py into build/block/core/core_block.gds. `[routed]` in signoff/core.toml judges the ODB and the GDS.
+The core cells are placed and routed by OpenROAD in a small block before any other cell is drawn. The block is a 4-bit ripple-carry adder of it_fa21 with an it_xx11 propagate on bit 3 and pairs of it_inv_1 buffering the carry in, the sums and the carry out (flow/core/core_block.v). `make block` builds the cells and their Liberty (`make cells char`) and then runs `make route`, which places and routes the block with flow/platform/block.tcl and streams it with flow/stream.py into build/block/core/core_block.gds. `[routed]` in signoff/core.toml judges the ODB and the GDS.
 
 ## Platform
 
@@ -15,7 +15,7 @@ Everything that follows the library rather than the block is kept in flow/platfo
 | pdn.tcl | Metal1 rails joined by Metal4 stripes, which carry the VDD and VSS pins |
 | fill.tcl | it_fill in every gap |
 
-flow/core/block.tcl holds nothing of the core block itself. It takes its inputs from the environment, so another block needs only its netlist and the settings below:
+flow/platform/block.tcl holds nothing of the core block itself. It takes its inputs from the environment, so another block needs only its netlist and the settings below:
 
 | Variable | Meaning | Core block |
 |---|---|---|
