@@ -120,24 +120,16 @@ def test_no_glitch_is_counted_without_one():
 
 # LEVELS
 
-@pytest.mark.parametrize("fraction, passes", [(0.09, True), (0.11, False)])
-def test_a_low_level_just_past_the_margin_fails(fraction, passes):
+@pytest.mark.parametrize("vector, fraction, passes, words", [
+    (4, 0.09, True, ""), (4, 0.11, False, "y is 0.132 V at the end of vector 4 (0), not 0"),
+    (3, 0.91, True, ""), (3, 0.89, False, "at the end of vector 3 (1), not 1")])
+def test_a_level_just_past_the_margin_fails(vector, fraction, passes, words):
     style, found = buffer()
-    set_level(found, 4, fraction * SUPPLY)
+    set_level(found, vector, fraction * SUPPLY)
     if passes:
         energy.check_levels(found, style, SQUARE, SUPPLY)
     else:
-        refused("y is 0.132 V at the end of vector 4 (0), not 0", energy.check_levels, found, style, SQUARE, SUPPLY)
-
-
-@pytest.mark.parametrize("fraction, passes", [(0.91, True), (0.89, False)])
-def test_a_high_level_just_past_the_margin_fails(fraction, passes):
-    style, found = buffer()
-    set_level(found, 3, fraction * SUPPLY)
-    if passes:
-        energy.check_levels(found, style, SQUARE, SUPPLY)
-    else:
-        refused("at the end of vector 3 (1), not 1", energy.check_levels, found, style, SQUARE, SUPPLY)
+        refused(words, energy.check_levels, found, style, SQUARE, SUPPLY)
 
 
 # ENERGY ARITHMETIC
