@@ -24,6 +24,10 @@ DESCRIPTIONS = {
     "it_fa21": "Full adder in hybrid transmission-gate style, 21 transistors.",
     "it_tap": "Well tie column. It has no logic.",
     "it_fill": "Filler. It has no logic.",
+    "it_inv_4": "Inverter, four units of drive.",
+    "it_buf_2": "Buffer, its second stage two units of drive.",
+    "it_tiehi": "Tie to 1 for constant inputs. No gate meets a rail.",
+    "it_tielo": "Tie to 0 for constant inputs. No gate meets a rail.",
 }
 PURPOSES = {
     "it_tap": ["Every cell carries a ptap stripe under VSS and an ntap stripe under VDD, so a row needs no tap "
@@ -43,6 +47,10 @@ KIT_CELLS = {           # kit cells doing the same job, with their count
     "it_fa21": (("sg13g2_xor2_1", 2), ("sg13g2_mux2_1", 1)),
     "it_tap": (),
     "it_fill": (("sg13g2_fill_1", 1),),
+    "it_inv_4": (("sg13g2_inv_4", 1),),
+    "it_buf_2": (("sg13g2_buf_2", 1),),
+    "it_tiehi": (("sg13g2_tiehi", 1),),
+    "it_tielo": (("sg13g2_tielo", 1),),
 }
 KIT_NOTES = {
     "it_inv_1": "The kit's cell of the same function is sg13g2_inv_1.",
@@ -52,6 +60,10 @@ KIT_NOTES = {
                "sg13g2_mux2_1 for CO, which selects CI or A by A ^ B.",
     "it_tap": "The kit has no well tap cell (no macro of CLASS CORE WELLTAP in sg13g2_stdcell.lef).",
     "it_fill": "The kit's narrowest filler is sg13g2_fill_1.",
+    "it_inv_4": "The kit's cell of the same function is sg13g2_inv_4.",
+    "it_buf_2": "The kit's cell of the same function is sg13g2_buf_2.",
+    "it_tiehi": "The kit's cell of the same function is sg13g2_tiehi.",
+    "it_tielo": "The kit's cell of the same function is sg13g2_tielo.",
 }
 
 # PICTURE
