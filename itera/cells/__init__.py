@@ -110,9 +110,11 @@ def check_nets(cell, ports):
 
 
 # BATCHES
-MODULES = {"it_inv_1": "inv", "it_tap": "tie", "it_fill": "tie", "it_xx11": "adder", "it_fa21": "adder"}
+MODULES = {"it_inv_1": "inv", "it_tap": "tie", "it_fill": "tie", "it_xx11": "adder", "it_fa21": "adder",
+           "it_tiehi": "const", "it_tielo": "const"}
 CORE = ["it_inv_1", "it_xx11", "it_fa21", "it_tap", "it_fill"]
-BATCHES = {"core": CORE, "itera": CORE}
+LOGIC = ["it_inv_4", "it_buf_2", "it_tiehi", "it_tielo"]
+BATCHES = {"core": CORE, "logic": LOGIC, "itera": CORE + LOGIC}
 
 
 def batch(name):

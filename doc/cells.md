@@ -93,3 +93,42 @@ Every pin has at least two access points that the generator counts. Points under
 | it_fa21 | 14 | 6.72 x 4.62 | 31.05 | 66% of 47.2 um2 (two sg13g2_xor2_1 and one sg13g2_mux2_1) |
 
 The areas are the `area_um2` figures of `signoff run signoff/core.toml`. The plan aimed at 7 sites for it_xx11 and 12 for it_fa21. The contacted pitch of 0.51 um is wider than a site, so six gate columns with the end diffusions and side margins already take 3.52 um, and the module then gives its A node 0.68 um instead of 0.51 um so that the Via1 on the gate of MN5 and MP2 clears the A pin strip. it_fa21 adds five columns, with the shared B node placed on the B pin track, and its carry inverter closes the cell at 6.48 um. For comparison, sg13g2_xor2_1 alone is 3.84 x 3.78 um (14.5 um2) and makes X only.
+
+## Tie cells
+
+it_tiehi and it_tielo give a constant 1 and 0 to inputs that a netlist ties off, so that no gate in a block connects to a rail directly. Each cell holds its output through a device whose gate is driven inside the cell. In it_tiehi, MN1 is gated by HI and holds the inner node HIN at VSS, and MP1 is gated by HIN and holds HI at VDD. it_tielo is the mirror image, with MP1 holding LON at VDD and MN1 holding LO at VSS. The schematics are cells/it_tiehi.cdl and cells/it_tielo.cdl.
+
+| Cell | Device | Drain | Gate | Source | Width (um) |
+|---|---|---|---|---|---|
+| it_tiehi | MN1 | HIN | HI | VSS | 0.30 |
+| it_tiehi | MP1 | HI | HIN | VDD | 0.30 |
+| it_tielo | MN1 | LO | LON | VSS | 0.30 |
+| it_tielo | MP1 | LON | LO | VDD | 0.30 |
+
+Each node connects through a device to its own rail and to nothing else. The leakage of the off devices therefore moves both nodes towards the right state, and the loop has no other operating point. The kit's tie cells use four devices, two of them diode-connected, and ours use two.
+
+Both devices are 0.30 um wide, the narrowest that holds a Cont across the channel. A tie output drives gates only, so its drive matters only when charge is coupled onto the net. With 10 uA drawn from the output, HI falls by 60 mV and LO rises by 25 mV at typ (about 6.0 and 2.5 kOhm), and by 95 mV and 41 mV at slow. In the held state both devices are on with no voltage across them, so the cell draws only gate and junction leakage, which grows with the gate area. `tie_high` and `tie_low` in itera/cells/const.py refuse a width under 0.30 um.
+
+### Operating point
+
+We ran an operating point of the schematic cells at typ and slow through `itera.schematic`, on one ngspice thread in a run folder under build/ beside the kit's .spiceinit with PDK=ihp-sg13g2. The deck was not committed.
+
+| Corner | HI | HIN | LO | LON |
+|---|---|---|---|---|
+| typ, 1.2 V, 25 C | VDD less 40 nV | 15 nV | 15 nV | VDD less 40 nV |
+| slow, 1.08 V, 125 C | VDD less 14 nV | 6.5 nV | 6.5 nV | VDD less 14 nV |
+
+An operating point seeded by .nodeset at the wrong state (HI and LON at 0, HIN and LO at the supply) reached the same levels within 1 uV. A transient that held both cells in the wrong state through switches (1e15 Ohm when open) and released them at 1 ns brought HI above 90% and LO below 10% of the supply after 3.5 us and 3.2 us at typ and 0.56 us and 0.71 us at slow, moved by leakage alone. Setting gmin to 1e-15 S left these times unchanged. The extracted cells have not been simulated here.
+
+### Layout
+
+Both ties are 3 sites wide, 1.44 x 4.62 um (6.65 um2). sg13g2_tiehi and sg13g2_tielo are 1.92 x 3.78 um (7.26 um2), so ours take 92% of the kit's area on a row 1.22 times as tall.
+
+The two devices stand in one column at x = 0.72 um, each at the bottom of its band, and their gates are cut apart between the rows. The NMOS gate is contacted at y = 1.00 um and the PMOS gate at y = 2.40 um, each at the least Cnt.e and Gat.d from its Activ. The output is a pin strip on Metal2 track 2 from the driving drain to the contact of the other gate. The inner node runs up the left side at x = 0.33 um, which keeps M1.b from the output's gate landing.
+
+| Cell | Pin | Access points (x = 1.20 um) |
+|---|---|---|
+| it_tiehi | HI | y = 1.47, 1.89, 2.31 |
+| it_tielo | LO | y = 1.05, 1.47, 1.89, 2.31 |
+
+signoff's drc, abutment, lvs, lef and original passed on both cells together with the five core cells, in a configuration under build/ that was not committed.
