@@ -20,7 +20,8 @@ class Device:
     y: float
     nf: int = 1
     l: float = LV_LENGTH
-    left: str = ""      # nets of the left diffusion, the gate and the right diffusion
+    left: str = ""      # nets of the left diffusion, the gate and the right diffusion; with
+                        # several fingers, left is on the even diffusions and right on the odd ones
     gate: str = ""
     right: str = ""
     bare: str = ""      # side drawn without Cont: a series node, or one the neighbour contacts
@@ -110,9 +111,11 @@ def check_nets(cell, ports):
 
 
 # BATCHES
-MODULES = {"it_inv_1": "inv", "it_tap": "tie", "it_fill": "tie", "it_xx11": "adder", "it_fa21": "adder"}
+MODULES = {"it_inv_1": "inv", "it_tap": "tie", "it_fill": "tie", "it_xx11": "adder", "it_fa21": "adder",
+           "it_inv_4": "drive", "it_buf_2": "drive"}
 CORE = ["it_inv_1", "it_xx11", "it_fa21", "it_tap", "it_fill"]
-BATCHES = {"core": CORE, "itera": CORE}
+LOGIC = ["it_inv_4", "it_buf_2", "it_tiehi", "it_tielo"]
+BATCHES = {"core": CORE, "logic": LOGIC, "itera": CORE + LOGIC}
 
 
 def batch(name):
