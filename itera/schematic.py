@@ -26,6 +26,7 @@ CORNERS = {
 }
 
 SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
+KIT_CDL = Path("libs.ref") / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
 
 
 def corner(name):
@@ -41,10 +42,30 @@ def subcircuit(path, swept=False):
     path = Path(path)
     if not path.is_file():
         raise IteraError(f"no schematic {path}")
-    name = path.stem
+    return convert(path.read_text().splitlines(), path.stem, path.name, swept=swept)
+
+
+def kit_subcircuit(name, path=None):
+    """ngspice text of one cell of the kit's CDL, read from the kit at run time and converted as our own."""
+    path = Path(path) if path else kit.root() / KIT_CDL
+    if not path.is_file():
+        raise IteraError(f"the kit has no standard-cell CDL at {path}")
+    lines = path.read_text().splitlines()
+    cards = [[word.upper() for word in line.split()[:1]] + line.split()[1:2] for line in lines]
+    opening = [index for index, card in enumerate(cards) if card == [".SUBCKT", name]]
+    if not opening:
+        raise IteraError(f"{path.name} has no subcircuit {name}")
+    start = opening[0]
+    ends = [index for index in range(start + 1, len(lines)) if cards[index][:1] == [".ENDS"]]
+    if not ends:
+        raise IteraError(f"{path.name}: subcircuit {name} has no .ENDS")
+    return convert(lines[start:ends[0] + 1], name, f"{path.name} cell {name}", first=start + 1)
+
+
+def convert(text_lines, name, source, swept=False, first=1):
     lines, header, ended = [], None, False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        where = f"{path.name} line {number}"
+    for number, line in enumerate(text_lines, first):
+        where = f"{source} line {number}"
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -70,7 +91,7 @@ def subcircuit(path, swept=False):
         else:
             raise IteraError(f"{where} is not a MOS device, comment or subcircuit card: {line.strip()}")
     if header is None or not ended:
-        raise IteraError(f"{path.name} holds no complete .SUBCKT {name} ... .ENDS")
+        raise IteraError(f"{source} holds no complete .SUBCKT {name} ... .ENDS")
     return "\n".join(lines) + "\n"
 
 
@@ -90,8 +111,10 @@ def device(words, where, swept):
     return " ".join(["X" + words[0], *words[1:6], *(f"{key}={value}" for key, value in params.items())])
 
 
-def prepare(deck, folder, corner_name, cells, swept=()):
-    """Fill a run folder: the kit's .spiceinit, corner.spice, one CELL.spice a cell, and the deck."""
+def prepare(deck, folder, corner_name, cells, swept=(), kit_cells=()):
+    """Fill a run folder: the kit's .spiceinit, corner.spice, one CELL.spice a cell, and the deck.
+
+    Kit cells are converted from the kit's own CDL, so none is kept in the repository."""
     deck = Path(deck)
     if not deck.is_file():
         raise IteraError(f"no deck {deck}")
@@ -109,15 +132,17 @@ def prepare(deck, folder, corner_name, cells, swept=()):
         f".lib cornerMOSlv.lib {chosen.section}\n.temp {chosen.temperature:g}\n.param supply={chosen.supply:g}\n")
     for cell in cells:
         (folder / f"{cell}.spice").write_text(subcircuit(SCHEMATICS / f"{cell}.cdl", cell in swept))
+    for cell in kit_cells:
+        (folder / f"{cell}.spice").write_text(kit_subcircuit(cell))
     shutil.copy(deck, folder / deck.name)
     return folder / deck.name
 
 
-def simulate(deck, folder, corner_name, cells, swept=(), ngspice="ngspice"):
+def simulate(deck, folder, corner_name, cells, swept=(), ngspice="ngspice", kit_cells=()):
     """Run one ngspice session on one thread in its own folder; returns what it printed."""
     if not shutil.which(ngspice):
         raise IteraError(f"'{ngspice}' is not on PATH; the benches and the characteriser need ngspice 45")
-    copied = prepare(deck, folder, corner_name, cells, swept)
+    copied = prepare(deck, folder, corner_name, cells, swept, kit_cells)
     return batch(copied.parent, copied.name, ngspice)[0]
 
 

@@ -59,7 +59,7 @@ def test_the_command_refuses_a_bad_request_in_one_line(folder, capsys):
     assert bench.main(["inv_fo4", "--all"]) == 1
     assert bench.main(["inv_fo5"]) == 1
     assert capsys.readouterr().err.splitlines()[-1] == ("itera: no bench 'inv_fo5': use one of adder16_slice, "
-                                                        "adder_levels, fa21_chain, fa21_sizing, inv_fo4")
+                                                        "adder_levels, drive_fo4, fa21_chain, fa21_sizing, inv_fo4")
     assert not folder.exists()
 
 

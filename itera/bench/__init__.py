@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import IteraError, schematic
-from . import levels, sizing
+from . import drive, levels, sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches"
@@ -20,6 +20,7 @@ class Bench:
     swept: tuple = ()  # of those, the ones that take their widths from the deck
     corners: bool = False  # the deck includes corner.spice
     report: object = None  # (printed text, run folder, corner) -> (table, count of wrong levels)
+    kit: tuple = ()  # kit cells, converted from the kit's CDL into the run folder
 
 
 def sizing_report(text, folder, corner):
@@ -45,6 +46,13 @@ def fo4_report(text, folder, corner):
     return "\n".join(lines), 0
 
 
+def drive_report(text, folder, corner):
+    from ..datasheet import kit_lef, kit_sizes
+    found = drive.rows(text, folder, schematic.corner(corner).supply, str(folder / "drive_fo4.out"),
+                       kit_sizes(kit_lef()))
+    return drive.table(found), 0
+
+
 def slice_report(text, folder, corner):
     [(_, row)] = sizing.printed_rows(text, str(folder / "adder16_slice.out"), "slice", ("supply_charge",))
     return f"supply charge over 200 ns: {-row['supply_charge'] * 1e12:.3f} pC", 0
@@ -56,10 +64,11 @@ BENCHES = {
     "fa21_sizing": Bench(sizing.DECK, sizing.SUBCIRCUITS, (sizing.CELL,), True, sizing_report),
     "fa21_chain": Bench(sizing.CHAIN_DECK, sizing.SUBCIRCUITS, (sizing.CELL,), True, chain_report),
     "adder_levels": Bench(levels.DECK, levels.SUBCIRCUITS, (), True, level_report),
+    "drive_fo4": Bench(drive.DECK, drive.CELLS, (), True, drive_report, drive.KIT_CELLS),
 }
 
 # Longest first, so a full set finishes with the short decks
-ORDER = ("adder16_slice", "fa21_sizing", "adder_levels", "fa21_chain", "inv_fo4")
+ORDER = ("adder16_slice", "fa21_sizing", "adder_levels", "fa21_chain", "drive_fo4", "inv_fo4")
 
 
 def bench(name):
@@ -83,7 +92,8 @@ def run(name, corner=None, ngspice="ngspice"):
         raise IteraError(f"{chosen.deck.name} sets its own models at typ; it takes no corner")
     schematic.corner(corner)
     where = folder(name, corner)
-    text = schematic.simulate(chosen.deck, where, corner, chosen.cells, chosen.swept, ngspice=ngspice)
+    text = schematic.simulate(chosen.deck, where, corner, chosen.cells, chosen.swept, ngspice=ngspice,
+                              kit_cells=chosen.kit)
     table, wrong = chosen.report(text, where, corner)
     out = where / f"{chosen.deck.stem}.out"
     with out.open("a") as stream:

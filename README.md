@@ -43,7 +43,7 @@ Other targets:
 | `make bench NAME=inv_fo4 [CORNER=slow]` | runs one deck in build/benches/NAME (NAME-slow at slow), beside the kit's .spiceinit, on one ngspice thread, prints the table read from its output, and keeps both in NAME.out there |
 | `make benches` | every bench at typ, and those that take a corner at slow too, as many at once as there are cores |
 
-The benches are inv_fo4, adder16_slice and fa21_sizing, fa21_chain from benches/, and adder_levels from tests/cases/. The energy bench runs inside `signoff run signoff/itera.toml` at every corner of the lock, and by hand as `python -m itera.bench.energy --corner slow`.
+The benches are inv_fo4, drive_fo4, adder16_slice and fa21_sizing, fa21_chain from benches/, and adder_levels from tests/cases/. The energy bench runs inside `signoff run signoff/itera.toml` at every corner of the lock, and by hand as `python -m itera.bench.energy --corner slow`.
 
 The library is for structural instantiation, and is no synthesis target. Yosys's `abc -liberty lib/itera_core_typ_1p20V_25C.lib` stops with "ABC failed" on a two-gate design, and ABC's `read_lib` finds no buffer, no AND2, NAND2, OR2 or NOR2, and two multi-output cells (it_xx11 and it_fa21). Blocks are written as structural Verilog netlists of the cells (flow/core/core_block.v).
 

@@ -93,3 +93,71 @@ Every pin has at least two access points that the generator counts. Points under
 | it_fa21 | 14 | 6.72 x 4.62 | 31.05 | 66% of 47.2 um2 (two sg13g2_xor2_1 and one sg13g2_mux2_1) |
 
 The areas are the `area_um2` figures of `signoff run signoff/core.toml`. The plan aimed at 7 sites for it_xx11 and 12 for it_fa21. The contacted pitch of 0.51 um is wider than a site, so six gate columns with the end diffusions and side margins already take 3.52 um, and the module then gives its A node 0.68 um instead of 0.51 um so that the Via1 on the gate of MN5 and MP2 clears the A pin strip. it_fa21 adds five columns, with the shared B node placed on the B pin track, and its carry inverter closes the cell at 6.48 um. For comparison, sg13g2_xor2_1 alone is 3.84 x 3.78 um (14.5 um2) and makes X only.
+
+## it_inv_4 and it_buf_2
+
+| Cell | Function | Ports |
+|---|---|---|
+| it_inv_4 | Y = !A | A input, Y output, VDD, VSS |
+| it_buf_2 | X = A | A input, X output, VDD, VSS |
+
+it_inv_4 is one NMOS and one PMOS of four fingers each, NMOS 4 x 0.74 um and PMOS 4 x 1.30 um, so it is four it_inv_1 that share their diffusions. it_buf_2 is an inverter of NMOS 0.74 um and PMOS 1.40 um whose output AN drives a second stage of two fingers of it_inv_1, NMOS 2 x 0.74 um and PMOS 2 x 1.30 um. All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. The schematics are cells/it_inv_4.cdl and cells/it_buf_2.cdl. As in the kit's CDL, w is the total width over ng fingers, and signoff's lvs matches the drawn fingers against it.
+
+### Sizing
+
+We sized both cells by their fanout-of-4 delay, simulated from the schematics:
+
+    make bench NAME=drive_fo4
+    make bench NAME=drive_fo4 CORNER=slow
+
+benches/drive_fo4.sp simulates our two cells from their CDL and sg13g2_inv_4 and sg13g2_buf_2 from the kit's CDL (libs.ref/sg13g2_stdcell/cdl), which the bench runner converts into the run folder at each run. Neither side carries diffusion areas, so the model computes them from w and ng for both. The fixture is that of inv_fo4.sp. A copy of the cell shapes an ideal 50 ps ramp and drives the cell alone, and the cell drives four copies of itself, so the load is four of the cell's own inputs (four first stages for a buffer). Each delay runs from the input's crossing of half the supply to the output's, and an output edge is read at its last crossing. All chains run in one ngspice session on one thread. The rows inv4 and buf2 are the widths we tried, written in the deck with the same devices as the CDL.
+
+| Cell | NMOS (um) | PMOS (um) | Fingers | Rise, typ (ps) | Fall, typ (ps) | Rise, slow (ps) | Fall, slow (ps) | Area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| it_inv_4 | 2.96 | 5.20 | 4 | 39.0 | 38.6 | 59.1 | 59.9 | 13.31 |
+| sg13g2_inv_4 | 2.96 | 4.48 | 4 | 40.1 | 36.9 | 60.4 | 57.2 | 10.89 |
+| inv4 | 2.96 | 4.80 | 4 | 39.6 | 37.6 | 59.7 | 58.3 | |
+| inv4 | 2.96 | 5.60 | 4 | 38.7 | 39.6 | 58.7 | 61.5 | |
+| it_buf_2 | 0.74 + 1.48 | 1.40 + 2.60 | 1 + 2 | 67.1 | 66.7 | 105.3 | 103.7 | 11.09 |
+| sg13g2_buf_2 | 0.64 + 1.48 | 1.00 + 2.24 | 1 + 2 | 66.0 | 69.6 | 104.0 | 107.9 | 9.07 |
+| buf2 | 0.52 + 1.48 | 0.92 + 2.60 | 1 + 2 | 71.1 | 73.8 | 113.2 | 114.1 | |
+| buf2 | 0.64 + 1.48 | 1.12 + 2.60 | 1 + 2 | 67.2 | 70.2 | 106.1 | 108.8 | |
+| buf2 | 0.64 + 1.48 | 1.30 + 2.60 | 1 + 2 | 70.0 | 66.6 | 110.5 | 103.4 | |
+| buf2 | 0.74 + 1.48 | 1.30 + 2.60 | 1 + 2 | 65.6 | 68.3 | 103.1 | 106.1 | |
+| buf2 | 0.74 + 1.48 | 1.50 + 2.60 | 1 + 2 | 68.5 | 65.4 | 107.6 | 101.8 | |
+
+Widths are totals, with the first stage ahead of the second for a buffer. typ is mos_tt at 1.2 V and 25 C, slow is mos_ss at 1.08 V and 125 C. The deck also runs inv4 at 4.48 and 5.20 um and buf2 at 0.74 and 1.40 um, which give exactly the rows of sg13g2_inv_4, it_inv_4 and it_buf_2.
+
+- it_inv_4 keeps it_inv_1's 1.30 um a finger. Rise and fall are within 0.4 ps at typ there and within 0.8 ps at slow, and 4.80 and 5.60 um leave gaps of 2 ps and 0.9 ps at typ. The fingers share their drains, so the cell is 16% faster at FO4 than it_inv_1 (46.7 ps in inv_fo4.sp).
+- sg13g2_inv_4 has the same NMOS and a PMOS of 4.48 um. Its rise is its slower edge, 1.1 ps slower than the slower edge of it_inv_4 at typ and 0.5 ps at slow.
+- The second stage of it_buf_2 stays at twice it_inv_1. X falls when AN rises through the first stage's PMOS, so with a first stage equal to it_inv_1 the fall is 2.7 ps slower than the rise. A first-stage PMOS of 1.40 um balances the two edges to 0.4 ps at typ and 1.6 ps at slow, and the slower edge drops from 68.3 to 67.1 ps. A narrower first stage lightens the load of four first stages but slows AN by more.
+- The slower edge of it_buf_2 is 2.5 ps faster than that of sg13g2_buf_2 at typ (67.1 against 69.6 ps) and 2.6 ps faster at slow (105.3 against 107.9 ps), for a first stage that loads its driver with 2.14 um of gate against the kit's 1.64 um.
+
+These figures leave out the wiring. Neither cell is characterised yet.
+
+### Layout
+
+Both cells are drawn by itera/cells/drive.py on the row template, with the devices against the right side margin so that the A pin has the left end of the channel. The NMOS row stands on the bottom of its band (y = 0.48 um) and the PMOS row hangs from y = 4.14 um, which leaves a channel from the NMOS pads at 1.15 um to the PMOS pads at 2.91 um. The PMOS Activ stops 0.12 um below the template's band top (4.26 um) because the kit's maximal deck also checks pSD.i, which asks 0.30 um of pSD past a PFET gate, and the pSD band ends at 4.44 um.
+
+| Level (y, um) | it_inv_4 | it_buf_2 |
+|---|---|---|
+| 1.47, Metal1 track 3 | Y bar joining the NMOS drains, as tall as a Via1 landing | AN bar from the first stage's NMOS drain |
+| 1.89, track 4 | A pin over a poly bar that joins the four gates | A pin, contacted on the first gate |
+| 2.31, track 5 | | poly bar and contact of the second stage's gates |
+| 2.57 to 2.73 | Y bar joining the PMOS drains | AN bar from the first stage's PMOS drain |
+
+In it_inv_4 the sources are the outer and middle diffusions, strapped to the rails, and the two drains join on the two Y bars, which the output strip on Metal2 track 3 (x = 1.68 um) links over tracks 4 and 5.
+
+In it_buf_2 the first stage is a one-finger device whose right diffusion is the left source of the two-finger second stage. That node is 0.41 um between the gates instead of the generator's 0.38 um. The first stage's PMOS is 0.10 um taller than the second's, and the wider node keeps the Activ step where they meet Gat.d (0.07 um) from both gates. The AN bars meet on a column at x = 1.22 um, placed between Gat.b from the first gate and M1.b from X, and the contact of the second stage's gates sits on it. X leaves its drains as one column between the second stage's gates and widens into the strip on Metal2 track 3 over tracks 4 and 5.
+
+| Pin | it_inv_4 | it_buf_2 |
+|---|---|---|
+| A | bar on Metal1 track 4 over Metal2 tracks 0 to 2, 3 access points | bar on Metal1 track 4 over Metal2 tracks 0 and 1, 2 access points |
+| Y, X | strip on Metal2 track 3 over Metal1 tracks 4 and 5, and the lower Y bar, 4 access points | strip on Metal2 track 3 over Metal1 tracks 4 and 5, 2 access points |
+
+| Cell | Sites | Size (um) | Area (um2) | Kit cell | Kit size (um) | Kit area (um2) |
+|---|---|---|---|---|---|---|
+| it_inv_4 | 6 | 2.88 x 4.62 | 13.31 | sg13g2_inv_4 | 2.88 x 3.78 | 10.89 |
+| it_buf_2 | 5 | 2.40 x 4.62 | 11.09 | sg13g2_buf_2 | 2.40 x 3.78 | 9.07 |
+
+Each cell is as wide as the kit's, so its area exceeds the kit's by the row-height ratio 4.62/3.78 = 1.22 alone. The areas are the `area_um2` figures of a signoff run of drc, abutment, lvs, lef and original on it_inv_1, it_inv_4 and it_buf_2, which passed. The two cells are not yet in a configuration under signoff/.
