@@ -19,8 +19,9 @@ foreach w 0.9 1.12 1.2 1.3 1.4 1.5
   alterparam wp=$w
   reset
   tran 1p 2.2n
-  meas tran rise trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1
-  meas tran fall trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
+  let half = v(vdd)[0] / 2
+  meas tran rise trig v(a) val=$&half fall=1 targ v(y) val=$&half rise=1
+  meas tran fall trig v(a) val=$&half rise=1 targ v(y) val=$&half fall=1
   let rise_ps = rise * 1e12
   let fall_ps = fall * 1e12
   echo "fo4 wp=$w rise_ps=$&rise_ps fall_ps=$&fall_ps"

@@ -35,7 +35,7 @@ PSD_BAND_TOP = um(HEIGHT - STRIPE_WIDTH / 2 - RULES["pSD.d1"])
 NMOS_BOTTOM = um(PSD_STRIPE_HALF + RULES["pSD.j"])
 NMOS_TOP = um(NWELL_BOTTOM - RULES["NW.d"])
 PMOS_BOTTOM = um(NWELL_BOTTOM + RULES["NW.c"])
-PMOS_TOP = um(HEIGHT - STRIPE_WIDTH / 2 - RULES["Act.b"])
+PMOS_TOP = um(min(HEIGHT - STRIPE_WIDTH / 2 - RULES["Act.b"], PSD_BAND_TOP - RULES["pSD.i"]))
 SIDE_MARGIN = RULES["pSD.c"]          # device Activ from a cell side, for a neighbour with no pSD band
 
 # PINS

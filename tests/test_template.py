@@ -30,7 +30,7 @@ def test_bands_keep_the_implant_and_well_rules():
     assert gap(t.PSD_BAND_BOTTOM, t.NMOS_TOP, "pSD.j")
     assert gap(t.PMOS_BOTTOM, t.NWELL_BOTTOM, "NW.c")
     assert gap(t.PMOS_BOTTOM, t.PSD_BAND_BOTTOM, "pSD.i")
-    assert gap(t.PSD_BAND_TOP, t.PMOS_TOP, "pSD.c")
+    assert gap(t.PSD_BAND_TOP, t.PMOS_TOP, "pSD.i")
     assert gap(t.HEIGHT - t.STRIPE_WIDTH / 2, t.PSD_BAND_TOP, "pSD.d1")
     assert gap(t.HEIGHT - t.STRIPE_WIDTH / 2, t.PMOS_TOP, "Act.b")
     assert gap(t.NWELL_BOTTOM, t.STRIPE_WIDTH / 2, "NW.f")

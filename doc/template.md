@@ -23,7 +23,7 @@ Rows are flipped in pairs so that neighbouring rows share a rail and its tap str
 | NMOS Activ | 0.48 to 2.00 | pSD.j from the stripe's pSD, NW.d from NWell |
 | NWell | 2.31 to 5.01, 0.24 past each side | NW.e around the ntap stripe |
 | pSD band | 2.31 to 4.44 | pSD.i over PMOS gates, pSD.d1 from the ntap stripe |
-| PMOS Activ | 2.62 to 4.26 | NW.c inside NWell, Act.b from the ntap stripe |
+| PMOS Activ | 2.62 to 4.14 | NW.c inside NWell, pSD.i from the top of the pSD band |
 | ntap stripe, Activ | 4.47 to 4.77 | as the ptap stripe |
 
 The NWell and pSD edges are fixed, so every cell meets its neighbours with the same edges and flipped rows merge their wells. Magic's generators draw NWell and pSD around each PMOS. We drop those shapes and draw the template's bands instead, which removes the notches and spacing errors that the generator's own implants would make at the band edges.
@@ -73,7 +73,7 @@ Devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. An NMOS of 0.74 um tak
 | 1.30 | 46.7 | 46.6 |
 | 1.40 | 46.2 | 47.7 |
 
-it_inv_1 uses 0.74 um and 1.30 um. `make bench NAME=inv_fo4 CORNER=slow` (mos_ss, 1.08 V, 125 C) gives 81.0 ps rise and 64.7 ps fall at 1.30 um. The PMOS loses more drive than the NMOS at slow, and no single width balances both corners.
+it_inv_1 uses 0.74 um and 1.30 um. `make bench NAME=inv_fo4 CORNER=slow` (mos_ss, 1.08 V, 125 C) gives 71.6 ps rise and 73.2 ps fall at 1.30 um, within 2.2% of each other, so the width chosen at typ also holds at slow. The deck reads both edges at half the supply. An earlier version read them at 0.6 V at every corner, which is not half of 1.08 V, and gave 81.0 and 64.7 ps.
 
 ## Cells
 
