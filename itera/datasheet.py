@@ -317,9 +317,12 @@ def page(cell_name, libraries, gds_path, picture_path, kit_path):
     lines += corner_table(libraries)
 
     # pins
-    lines += ["## Pins", "",
-              row(["Input"] + [f"Capacitance {corner} (fF)" for corner in corners]),
-              row(["---"] * (1 + len(corners)))]
+    lines += ["## Pins", ""]
+    if inputs:
+        lines += [row(["Input"] + [f"Capacitance {corner} (fF)" for corner in corners]),
+                  row(["---"] * (1 + len(corners)))]
+    else:
+        lines.append("The cell has no input.")
     for name in inputs:
         values = [cells[corner].pins[name].capacitance for corner in corners]
         if None in values:
@@ -377,9 +380,9 @@ def page(cell_name, libraries, gds_path, picture_path, kit_path):
 
     # leakage
     states = {len(cells[corner].leakage) or 1 for corner in corners}
-    lines += ["## Leakage", "",
-              f"Leakage is given over the {join([str(count) for count in sorted(states)])} input states that the "
-              "Liberty lists.", "",
+    counted = (f"Leakage is given over the {join([str(count) for count in sorted(states)])} input states that the "
+               "Liberty lists." if inputs else "Leakage is that of the cell's one state.")
+    lines += ["## Leakage", "", counted, "",
               row(["Corner", "Least (pW)", "Greatest (pW)", "Mean (pW)"]), row(["---"] * 4)]
     for corner in corners:
         lines.append(row([corner] + [figure(value, 1) for value in leakage(cells[corner])]))

@@ -20,8 +20,8 @@ TECH_LEF = kit.root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef
 BLOCK_FILES = ("core_block.odb", "core_block.def", "core_block.gds")
 
 
-def row_cells():
-    library = tomllib.loads((ROOT / "signoff" / "core.toml").read_text())["library"]
+def row_cells(config="core"):
+    library = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())["library"]
     return set(library["cells"])
 
 
@@ -47,12 +47,20 @@ def placed(netlist, script):
     return used
 
 
-def missing(netlist, script, platform=None):
-    return sorted(row_cells() - placed(netlist, with_platform(script, platform or platform_files())))
+def missing(netlist, script, platform=None, config="core"):
+    return sorted(row_cells(config) - placed(netlist, with_platform(script, platform or platform_files())))
 
 
-def test_the_block_uses_every_row_cell():
-    assert missing((FLOW / "core_block.v").read_text(), (PLATFORM / "block.tcl").read_text()) == []
+@pytest.mark.parametrize("config", ["core", "itera"])
+def test_the_block_uses_every_row_cell(config):
+    netlist = (ROOT / "flow" / config / f"{config}_block.v").read_text()
+    assert missing(netlist, (PLATFORM / "block.tcl").read_text(), config=config) == []
+
+
+def test_itera_block_without_a_tie_cell_is_caught():
+    netlist = "\n".join(line for line in (ROOT / "flow" / "itera" / "itera_block.v").read_text().splitlines()
+                        if not line.strip().startswith("it_tiehi "))
+    assert missing(netlist, (PLATFORM / "block.tcl").read_text(), config="itera") == ["it_tiehi"]
 
 
 @pytest.mark.parametrize("cell", ["it_xx11", "it_inv_1"])

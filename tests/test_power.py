@@ -404,7 +404,7 @@ def test_opensta_internal_energy_matches_ngspice(request, kind, sta_report, vcd,
     print(figures(sta_report, vcd, spice))
     assert math.isfinite(opensta_energy) and spice_energy > 0
     if kind in MISS:
-        request.applymarker(pytest.mark.xfail(strict=True, reason=MISS[kind]))
+        request.applymarker(pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS[kind]))
     # in fJ with no absolute tolerance, since pytest.approx's default of 1e-12 would swallow any figure in J
     assert femto(opensta_energy) == pytest.approx(femto(spice_energy), rel=TOLERANCE[kind], abs=0), \
         figures(sta_report, vcd, spice)

@@ -1,4 +1,4 @@
-# Core block
+# Routed blocks
 
 The core cells are placed and routed by OpenROAD in a small block before any other cell is drawn. The block is a 4-bit ripple-carry adder of it_fa21 with an it_xx11 propagate on bit 3 and pairs of it_inv_1 buffering the carry in, the sums and the carry out (flow/core/core_block.v). `make block` builds the cells and their Liberty (`make cells char`) and then runs `make route`, which places and routes the block with flow/platform/block.tcl and streams it with flow/stream.py into build/block/core/core_block.gds. `[routed]` in signoff/core.toml judges the ODB and the GDS.
 
@@ -80,3 +80,20 @@ The whole `signoff run signoff/core.toml` ends SIGNOFF PASS with this block.
 The Metal2 straps of it_xx11 and it_fa21 are listed as OBS in their LEF. At 91% they still cost the block nothing that shows: the router found access to every pin and finished without a violation.
 
 signoff's routed check does not judge the block's timing, antennas or density. The flow prints OpenROAD's antenna counts, but nothing fails on them. Timing is not checked.
+
+## itera's block
+
+signoff/itera.toml judges a block of its own that uses every row cell of the library (flow/itera/itera_block.v). It is an eight-bit ripple-carry adder of it_fa21 whose carry in comes from it_tielo. Every input goes through it_buf_2, because the pass-gate adders draw their inputs' charge, and every sum leaves through it_buf_2. The carry out leaves through it_inv_1 and it_inv_4 and, inverted, through a second it_inv_4. it_xx11 inverts the top bit of A against it_tiehi, and it_inv_1 and it_buf_2 take its two outputs to the ports. The block runs on the same platform and script as the core block, with both Liberty files (`make route BLOCK_NAME=itera`), and `make itera` runs it after building and characterising every cell.
+
+From `make route BLOCK_NAME=itera` (build/block/itera/openroad.log and build/times.txt) and `signoff run signoff/itera.toml` at the commit that added it, on this machine:
+
+| Figure | Value |
+|---|---|
+| Core | 6 rows of 57 sites |
+| Cells | 8 it_fa21, 25 it_buf_2, 2 it_inv_4, 2 it_inv_1, 1 it_xx11, 1 it_tiehi, 1 it_tielo, 12 it_tap |
+| Utilisation, taps in | 652 um2, 86.0% (target 85%) |
+| Detailed routing | 3 violations after iteration 0, none after iteration 1 |
+| Routed wire length | 861 um |
+| OpenROAD antenna check | 0 net and 0 pin violations |
+| OpenROAD run, whole script | 11.9 s wall |
+| signoff routed | DRC clean, LVS 291 devices matched, every row cell used as now drawn, 100 instances |
