@@ -16,7 +16,7 @@ It runs the three configurations in order, and stops at the first that fails:
 
 - core: builds the core batch, characterises it at typ and slow (`make char`), places and routes the core block (`make block`), runs pytest and then `signoff run signoff/core.toml` whole;
 - kitref: characterises the kit reference cells and runs `signoff run signoff/kitref.toml` (`make kitref`);
-- itera: builds every cell of the library with lef/itera.lef, runs the second pytest pass (tests marked `itera`, which read the kit cells that kitref extracts) and `signoff run signoff/itera.toml`, whose energy bench measures energy per add at typ and slow (doc/study.md).
+- itera: builds every cell of the library with lef/itera.lef, characterises the logic cells (it_inv_4, it_buf_2, it_tiehi, it_tielo) into their own Liberty, places and routes itera's block of every row cell (`make route BLOCK_NAME=itera`), runs the second pytest pass (tests marked `itera`, which read what this step and kitref build) and `signoff run signoff/itera.toml`, whose energy bench measures energy per add at typ and slow (doc/study.md).
 
 It then prints `signoff/pending`, `build/times.txt` and the budget read from it. Some tests read build/extracted, build/lib and build/block, so `make pytest` on its own needs `make block` first, which builds and characterises the cells before it places them. Both commands first make `.venv` from requirements.txt when it is missing or older than that file, so a fresh clone needs no other set-up.
 
@@ -25,7 +25,7 @@ Inside the venv (`. .venv/bin/activate`) the generator also runs directly:
     python -m itera cells --only it_inv_1
     python -m itera check --batch core      # signoff's drc, abutment, lvs, lef and original
 
-Every core cell has a datasheet in datasheets/, CELL.md with a KLayout picture CELL.png. It gives the function and area beside the kit's nearest cells, the capacitance of each input, the maximum load of each output, the delay, transition and energy of each default arc and the leakage, at typ and slow.
+The library holds it_inv_1, it_inv_4, it_buf_2, it_tiehi, it_tielo, it_xx11, it_fa21, it_tap and it_fill (doc/cells.md). Every cell has a datasheet in datasheets/, CELL.md with a KLayout picture CELL.png. It gives the function and area beside the kit's nearest cells, the capacitance of each input, the maximum load of each output, the delay, transition and energy of each default arc and the leakage, at typ and slow.
 
 Other targets:
 
@@ -50,6 +50,15 @@ The library is for structural instantiation, and is no synthesis target. Yosys's
 ## Sign-off
 
 `signoff` is the project's sign-off. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The core and kitref configurations end SIGNOFF PASS today. itera ends SIGNOFF OPEN, with only the lock's binding rows of later stages pending (the rival adders' energy and every ring). signoff/pending also lists the cells, structures, proofs and faults of later stages. `signoff/NAME.limits.toml` are locked copies of the specification's part of each configuration, and `signoff run` compares them with the lock.
+
+## Listed misses
+
+Two test cases miss their bound and stay in as strict expected failures, so CI passes while they miss and fails the day one of them passes:
+
+| Test | Bound | Measured | Why |
+|---|---|---|---|
+| tests/test_power.py, all 56 transitions of it_fa21 | OpenSTA's internal energy within 15% of ngspice's | 44% low | 32 of the vectors move several inputs at once, which no Liberty event describes (doc/characterisation.md, Energy) |
+| tests/test_drive_liberty.py, FO4 of it_inv_4 | bench within 10% of the Liberty | 13% and 15% faster | the bench's cells are schematic, with no junction or wiring capacitance (doc/cells.md) |
 
 ## CI budget
 
