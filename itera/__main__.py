@@ -89,6 +89,7 @@ def command_ro(args):
 def extraction(chosen, count, out):
     """A configuration of the ring alone, with the library's cells for its subcircuits, for signoff extract. It
     includes the locked limits of itera, whose cells and rows it does not change."""
+    from . import ring
     library = tomllib.loads((Path("signoff") / "itera.toml").read_text())["library"]
     name = f"ring_{chosen.name}_{count}"
     cells = ", ".join(f'"{cell}"' for cell in library["cells"])
@@ -96,7 +97,7 @@ def extraction(chosen, count, out):
         'include = "signoff/itera.limits.toml"', "", "[library]", f"cells = [{cells}]",
         f'layout = "{library["layout"]}"', f'schematic = "{library["schematic"]}"', "", "[[cell]]",
         f'name = "{name}"', "row = false", f'layout = "{out / (name + ".gds")}"',
-        f'schematic = "{out / (name + ".cdl")}"', 'ports = "OUT VDD VSS"', 'bench = "ring"',
+        f'schematic = "{out / (name + ".cdl")}"', f'ports = "{" ".join(ring.ports(chosen))}"', 'bench = "ring"',
         'reason = "an oscillator has no logic"', 'verilog = ""', ""])
 
 

@@ -26,6 +26,7 @@ class Style:
     buffer: tuple  # cell, input pin, output pin
     stage: Stage
     kit: bool  # cells of the kit, on the kit's own rows
+    enable: str = ""  # pin of the first inverting cell that takes the input EN in place of its constant
 
 
 STYLES = {
@@ -45,8 +46,9 @@ STYLES = {
                        ("sg13g2_nand2_1", {"A": "carry_{index}", "B": "one", "Y": "{next}"})), kit=True),
 }
 
-# Constant inputs that every stage must take from a tie cell
+# Constant inputs that every stage must take from a tie cell, the enabled pin aside
 CONSTANTS = {"one", "zero"}
+ENABLE = "EN"
 
 
 def style(name):
@@ -59,6 +61,11 @@ def batches(chosen):
     """The library's batches that hold the cells of one of our rings, each with its own Liberty."""
     used = {record(instance.cell).batch for instance in instances(chosen, LEAST)}
     return [batch for batch in BATCHES if batch in used]
+
+
+def ports(chosen):
+    """The ring's port order: EN where the style has one, OUT and the supplies."""
+    return ((ENABLE,) if chosen.enable else ()) + ("OUT", "VDD", "VSS")
 
 
 def stages(count):
@@ -81,8 +88,10 @@ def instances(chosen, count):
     for index in range(count):
         nodes = {"here": f"ring_{index}", "next": f"ring_{(index + 1) % count}"}
         for role, (cell, pins) in (("carry", chosen.stage.carry), ("invert", chosen.stage.invert)):
-            found.append(Instance(f"u_{role}_{index}", cell,
-                                  {pin: net.format(index=index, **nodes) for pin, net in pins.items()}))
+            wired = {pin: net.format(index=index, **nodes) for pin, net in pins.items()}
+            if role == "invert" and index == 0 and chosen.enable:
+                wired[chosen.enable] = ENABLE
+            found.append(Instance(f"u_{role}_{index}", cell, wired))
     cell, into, out = chosen.buffer
     found.append(Instance("u_out", cell, {into: "ring_0", out: "OUT"}))
     return found
@@ -95,9 +104,12 @@ def name(chosen, count):
 def verilog(chosen, count):
     top = name(chosen, count)
     found = instances(chosen, count)
-    nets = sorted({net for instance in found for net in instance.pins.values()} - {"OUT"})
+    signals = [port for port in ports(chosen) if port not in ("VDD", "VSS")]
+    nets = sorted({net for instance in found for net in instance.pins.values()} - set(signals))
     lines = [f"// {count}-stage ring oscillator of {chosen.name}, written by python -m itera.ringflow.",
-             f"module {top} (OUT);", "  output OUT;", ""]
+             f"module {top} ({', '.join(signals)});"]
+    lines += [f"  input {ENABLE};"] if chosen.enable else []
+    lines += ["  output OUT;", ""]
     lines += [f"  wire {net};" for net in nets] + [""]
     for instance in found:
         pins = ", ".join(f".{pin}({net})" for pin, net in instance.pins.items())
@@ -106,7 +118,7 @@ def verilog(chosen, count):
     return "\n".join(lines) + "\n"
 
 
-def ports(cell, root=None):
+def cell_ports(cell, root=None):
     """A cell's subcircuit port order: our CDL in cells/, or the kit's CDL for a kit cell."""
     if cell.startswith("sg13g2_"):
         path = (root or kit.root()) / KIT_CDL
@@ -123,11 +135,13 @@ def ports(cell, root=None):
 def cdl(chosen, count):
     """The ring's schematic, calling the cells' own subcircuits, which the checker takes from their files."""
     top = name(chosen, count)
+    kinds = {ENABLE: "I", "OUT": "O", "VDD": "B", "VSS": "B"}
     lines = [f"* {count}-stage ring oscillator of {chosen.name}, written by python -m itera.ringflow",
-             f".SUBCKT {top} OUT VDD VSS", "*.PININFO OUT:O VDD:B VSS:B"]
+             f".SUBCKT {top} {' '.join(ports(chosen))}",
+             "*.PININFO " + " ".join(f"{port}:{kinds[port]}" for port in ports(chosen))]
     orders = {}
     for instance in instances(chosen, count):
-        order = orders.setdefault(instance.cell, ports(instance.cell))
+        order = orders.setdefault(instance.cell, cell_ports(instance.cell))
         supplies = {"VDD": "VDD", "VSS": "VSS"}
         missing = [pin for pin in order if pin not in instance.pins and pin not in supplies]
         if missing:
@@ -144,8 +158,9 @@ PIN = re.compile(r"\.(\w+)\(\s*([\w\[\]]*)\s*\)")
 
 
 def check(text, chosen, source="netlist"):
-    """Refuses a ring netlist whose stage count is even or under the least, or whose stage takes a constant input
-    from anything but the tie cells, before any tool runs on it."""
+    """Refuses a ring netlist whose stage count is even or under the least, whose stage takes a constant input
+    from anything but the tie cells, or whose enable is not the input EN on the first inverting cell alone, before
+    any tool runs on it."""
     found = [(cell, instance, dict(PIN.findall(pins))) for cell, instance, pins in INSTANCE.findall(text)
              if cell not in ("module", "output", "input", "wire")]
     if not found:
@@ -160,10 +175,18 @@ def check(text, chosen, source="netlist"):
     if len(carries) != len(inverts):
         raise IteraError(f"{source} has {len(carries)} carry cells but {len(inverts)} inverting cells")
     stages(len(carries))
+    enabled = []
     for role, (cell, wanted) in (("carry", chosen.stage.carry), ("invert", chosen.stage.invert)):
         for instance, pins in [(instance, pins) for kind, instance, pins in found if kind == cell]:
             for pin, net in wanted.items():
-                if net in CONSTANTS and pins.get(pin) not in tied:
+                if role == "invert" and pin == chosen.enable and pins.get(pin) == ENABLE:
+                    enabled.append(instance)
+                elif net in CONSTANTS and pins.get(pin) not in tied:
                     raise IteraError(f"{source}: {instance} takes {pin} from {pins.get(pin) or 'nothing'}, "
                                      "not from a tie cell")
+    if chosen.enable:
+        if not re.search(rf"^\s*input\s+{ENABLE}\s*;", text, re.M):
+            raise IteraError(f"{source} has no input {ENABLE}")
+        if enabled != ["u_invert_0"]:
+            raise IteraError(f"{source}: {ENABLE} drives {', '.join(enabled) or 'no cell'}, not u_invert_0 alone")
     return len(carries)

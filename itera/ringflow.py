@@ -12,7 +12,7 @@ FLOW = Path(__file__).resolve().parents[1] / "flow"
 BUILD = Path("build")
 GENERATOR = "python -m itera.ringflow"
 STAGES = 9
-PORTS = (("OUT", "output"), ("VDD", "power"), ("VSS", "ground"))
+DIRECTIONS = {ring.ENABLE: "input", "OUT": "output", "VDD": "power", "VSS": "ground"}
 UTILIZATION = {"it_fa21": 80, "it_fa20tg": 80, "kit": 80}  # percent
 RESULTS = (".odb", ".def", ".gds", ".spef", ".routed.v", ".lef")
 SUMMARY = re.compile(r"^floorplan:|Number of violations|stdCellPinNoAp|Total wire length =|ANT-000|Design area")
@@ -132,7 +132,8 @@ def stream(chosen, count, out):
 def abstract(chosen, count, out):
     top = ring.name(chosen, count)
     path = out / f"{top}.lef"
-    path.write_text(lef.write_block(lef.block_lef(out / f"{top}.gds", top, PORTS), GENERATOR))
+    ports = tuple((port, DIRECTIONS[port]) for port in ring.ports(chosen))
+    path.write_text(lef.write_block(lef.block_lef(out / f"{top}.gds", top, ports), GENERATOR))
     return path
 
 

@@ -11,7 +11,7 @@ def test_a_ring_has_its_stages_and_reads_back(name):
     assert ring.check(text, chosen) == 9
     assert text.count(f" {chosen.stage.carry[0]} ") == 9 and text.count(f" {chosen.stage.invert[0]} ") == 9
     schematic = ring.cdl(chosen, 9)
-    assert schematic.splitlines()[1] == f".SUBCKT ring_{name}_9 OUT VDD VSS"
+    assert schematic.splitlines()[1] == f".SUBCKT ring_{name}_9 {' '.join(ring.ports(chosen))}"
     assert schematic.count("\nX") == 9 * 2 + 3
 
 

@@ -107,6 +107,79 @@ def test_the_window_takes_fifteen_predicted_periods_with_a_floor():
     assert bench.window(2e-9) == pytest.approx(30e-9)
 
 
+# END OF A START'S WINDOW
+
+def test_the_end_period_is_the_mean_of_the_last_whole_periods():
+    # 0.8 ns periods first, then 1.2 ns, the last six of which make the end period
+    points, moment = [(0.0, 0.0)], 0.5e-9
+    for period in [0.8e-9] * 6 + [1.2e-9] * 7:
+        points += [(moment - RAMP / 2, 0.0), (moment + RAMP / 2, SUPPLY),
+                   (moment + period / 2 - RAMP / 2, SUPPLY), (moment + period / 2 + RAMP / 2, 0.0)]
+        moment += period
+    points += [(moment - RAMP / 2, 0.0), (moment + RAMP / 2, SUPPLY)]
+    assert bench.ending(trace(points, moment + 0.3e-9), SUPPLY) == pytest.approx(1.2e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("rises, found", [(bench.LAST, False), (bench.LAST + 1, True)])
+def test_the_end_needs_as_many_whole_periods_as_it_averages(rises, found):
+    period = bench.ending(oscillation(rises), SUPPLY)
+    assert (period is not None) == found
+    if found:
+        assert period == pytest.approx(1e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("low, found", [(0.09, True), (0.11, False)])
+def test_a_short_swing_among_the_last_periods_gives_no_end(low, found):
+    # the second of the last six periods falls only to low
+    rises = bench.LAST + 3
+    assert (bench.ending(oscillation(rises, lows={rises - 5: low}), SUPPLY) is not None) == found
+
+
+@pytest.mark.parametrize("rest, found", [(1.9e-9, True), (2.1e-9, False)])
+def test_a_ring_that_stopped_before_the_end_gives_no_end(rest, found):
+    # the ring's last rise, then OUT high for rest after the last whole period
+    rises = bench.LAST + 2
+    wave = oscillation(rises, stop=0.5e-9 + (rises - 1) * 1e-9 + rest)
+    assert (bench.ending(wave, SUPPLY) is not None) == found
+
+
+def test_a_flat_end_gives_no_end():
+    assert bench.ending(trace([(0.0, 0.0)], 5e-9), SUPPLY) is None
+
+
+def result(ends):
+    lap = bench.Lap("rise", (bench.Row("lap_in", "", "rise", None, 0.05, 0.0, 0.0),
+                             bench.Row("u_carry_0/CO", "it_fa21", "rise", 0.003, 0.05, 0.5, 0.5)))
+    prediction = bench.Prediction({"rise": lap, "fall": lap}, True, 1.0)
+    return bench.Result("kit", bench.Count(10, 3e-9, 1e-9), prediction, 45e-9, 1.0, ends)
+
+
+@pytest.mark.parametrize("end, off", [(3.3e-9, 10.0), (2.7e-9, 10.0), (0.99e-9, 67.0)])
+def test_a_ramps_end_is_read_against_the_one_edge_period_in_both_senses(end, off):
+    found = result({"edge": 3e-9, "ramp100ns": end, "ramp1ns": 3e-9})
+    assert found.off("ramp100ns") == pytest.approx(off)
+    figures = found.figures()
+    assert figures["kit_ramp100ns_pct"] == f"{off:.2f}" and figures["kit_ramp1ns_pct"] == "0.00"
+    assert figures["kit_edge_ps"] == "3000.0" and "kit_edge_pct" not in figures
+
+
+@pytest.mark.parametrize("ends", [{"edge": None, "ramp1ns": 3e-9}, {"edge": 3e-9, "ramp1ns": None}])
+def test_a_start_with_no_end_prints_no_figure_for_signoff_to_miss(ends):
+    figures = result(ends).figures()
+    assert "kit_ramp1ns_pct" not in figures
+    assert ("kit_ramp1ns_ps" in figures) == (ends["ramp1ns"] is not None)
+
+
+def test_one_edge_sets_every_stage_but_the_last_to_agree():
+    levels = dict(bench.one_edge(3))
+    assert levels == {"ring_0": 0, "carry_0": 0, "ring_1": 1, "carry_1": 1, "ring_2": 0, "carry_2": 0}
+
+
+def test_the_start_windows():
+    assert bench.start_window(bench.ONE_EDGE, 2e-9) == pytest.approx(bench.EDGE_PERIODS * 2e-9)
+    assert bench.start_window(bench.RAMPS[1], 2e-9) == pytest.approx(100e-9 + bench.AFTER_PERIODS * 2e-9)
+
+
 # OPENSTA REPORT
 # A report in OpenSTA's layout, with made-up numbers, for a three-stage ring of each style.
 
@@ -255,6 +328,40 @@ def test_the_deck_starts_from_the_dc_point_on_its_own_supply(tmp_path):
     assert not any(line.startswith(".ic") for line in lines) and " uic" not in text.lower()
     assert "xring ring_supply out 0 ring_kit_9" in lines and "vring ring_supply 0 1.2" in lines
     assert "tran 1p 3e-08 0 5e-12" in lines and "optran 1 1 1 1p 1p 0" in lines
+
+
+def test_a_ramp_start_ramps_the_supply_with_no_initial_condition(tmp_path):
+    text = bench.ring_deck("ring_kit_9", ("VDD", "OUT", "VSS"), tmp_path / "h.spice", tmp_path / "n.spice", 1.2,
+                           200e-9, bench.RAMPS[1])
+    lines = text.lower().splitlines()
+    assert "vring ring_supply 0 pwl(0 0 1e-07 1.2)" in lines
+    assert not any(line.startswith(".ic") for line in lines) and " uic" not in text.lower()
+
+
+@pytest.mark.parametrize("start, source", [
+    (bench.OPERATING_POINT, "venable enable 0 pwl(0 0 1e-09 0 1.05e-09 1.2)"),
+    (bench.ONE_EDGE, "venable enable 0 1.2"),
+    (bench.RAMPS[1], "venable enable 0 pwl(0 0 1.01e-07 0 1.0105e-07 1.2)")])
+def test_an_enable_is_held_low_until_the_supply_stands_and_high_for_one_edge(tmp_path, start, source):
+    text = bench.ring_deck("ring_kit_9", ("EN", "OUT", "VDD", "VSS"), tmp_path / "h.spice", tmp_path / "n.spice",
+                           1.2, 200e-9, start)
+    lines = text.splitlines()
+    assert source in lines and "xring enable out ring_supply 0 ring_kit_9" in lines
+
+
+def test_a_ring_without_an_enable_gets_no_enable_source(tmp_path):
+    text = bench.ring_deck("ring_it_fa21_9", ("OUT", "VDD", "VSS"), tmp_path / "h.spice", tmp_path / "n.spice",
+                           1.2, 30e-9)
+    assert "venable" not in text
+
+
+def test_the_one_edge_start_sets_the_ring_nodes(tmp_path):
+    text = bench.ring_deck("ring_kit_3", ("VDD", "OUT", "VSS"), tmp_path / "h.spice", tmp_path / "n.spice", 1.08,
+                           30e-9, bench.ONE_EDGE, 3)
+    [line] = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert line == (".ic v(xring.ring_0)=0 v(xring.carry_0)=0 v(xring.ring_1)=1.08 v(xring.carry_1)=1.08 "
+                    "v(xring.ring_2)=0 v(xring.carry_2)=0")
+    assert "vring ring_supply 0 1.08" in text.splitlines()
 
 
 def test_a_run_that_fell_back_to_a_transient_operating_point_fails(tmp_path, monkeypatch):

@@ -24,12 +24,13 @@ LAYOUT = BUILD / "ring"
 FOLDER = BUILD / "ring_bench"
 KIT_LIBRARY = Path("libs.ref") / "sg13g2_stdcell" / "lib"
 STAGES = 9
-PORTS = ("OUT", "VDD", "VSS")
+PORTS = ("OUT", "VDD", "VSS")  # of a ring with no enable
 
 # TIMING (s)
 PERIODS = 15  # predicted periods in the window
 FLOOR = 10e-9  # least window
 STEP = 5e-12  # largest time step
+
 
 # A whole period swings OUT below this fraction of the supply and above one minus it
 MARGIN = 0.1
@@ -44,6 +45,34 @@ OPTIONS = ".option noinit method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol
 # and runs for minutes. It is cut to 1 ps and a run that used it is refused.
 FALLBACK = "optran 1 1 1 1p 1p 0"
 
+# STARTS
+# Besides the study's run from the operating point, each ring starts by .ic with one edge in the loop and from
+# supply ramps with no initial condition. At the end of a ramp's window its period must lie within 10% of the
+# one-edge period (the ring_start rows of signoff/itera.toml), or the ring has come up with several edges that stay.
+# These runs need no more precision than that, so they take ngspice's default trtol of 7 and a 20 ps step, which
+# cost a third of the study's options and gave one-edge periods 0.5% to 0.7% longer at typ.
+@dataclass(frozen=True)
+class Start:
+    name: str
+    ramp: float = 0.0  # s, supply ramp from 0 V, or 0 for a supply that stands from the start
+    edge: bool = False  # one edge set by .ic on the ring's nodes
+
+
+OPERATING_POINT = Start("op")
+ONE_EDGE = Start("edge", edge=True)
+RAMPS = (Start("ramp1ns", 1e-9), Start("ramp100ns", 100e-9))
+STARTS = (ONE_EDGE, *RAMPS)
+START_OPTIONS = OPTIONS.replace("trtol=0.15", "trtol=7")
+START_STEP = 20e-12  # s
+EDGE_PERIODS = 12  # predicted periods in the one-edge window
+AFTER_PERIODS = 12  # predicted periods in a ramp's window after its end
+LAST = 6  # whole periods at the end of a window that give its period
+
+# A ring with an enable holds EN low at its operating point and through a supply ramp, and releases it this long
+# after the supply stands; the one-edge run holds it high.
+RELEASE = 1e-9  # s
+RELEASE_RAMP = 50e-12  # s
+
 # OpenSTA's slew at the cut must equal the slew of the cut's own driver within this (ns), in at most PASSES passes
 SETTLED = 1e-6
 PASSES = 20
@@ -55,12 +84,12 @@ def top(chosen, stages=STAGES):
     return ring.name(chosen, stages)
 
 
-def read_ports(path, name):
+def read_ports(path, name, wanted=PORTS):
     """Port order of the ring's subcircuit in a netlist that may hold other subcircuits, which must be the
     ring's ports."""
     order = tuple(word.upper() for word in energy.read_ports(path, name) if "=" not in word)
-    if sorted(order) != sorted(PORTS):
-        raise IteraError(f"{path} gives {name} ports {' '.join(order) or 'none'}, not {' '.join(PORTS)}")
+    if sorted(order) != sorted(wanted):
+        raise IteraError(f"{path} gives {name} ports {' '.join(order) or 'none'}, not {' '.join(wanted)}")
     return order
 
 
@@ -71,9 +100,9 @@ def schematic_text(chosen, stages=STAGES, extracted=EXTRACTED):
     for cell in cells:
         path = Path(extracted) / f"{cell}.spice"
         order = deck.read_ports(path, cell)
-        if list(order) != ring.ports(cell):
+        if list(order) != ring.cell_ports(cell):
             raise IteraError(f"{path} gives {cell} ports {' '.join(order)}, not the schematic's "
-                             f"{' '.join(ring.ports(cell))}")
+                             f"{' '.join(ring.cell_ports(cell))}")
         lines.append(f".include \"{path.resolve()}\"")
     return "\n".join(lines) + "\n" + ring.cdl(chosen, stages)
 
@@ -214,6 +243,10 @@ def script(chosen, stages, netlist, liberty, spef):
               "  }",
               "}", ""]
 
+    if chosen.enable:
+        lines += ["# ENABLE", "# EN stands high while the ring runs, and its arc never switches",
+                  f"set_case_analysis 1 [get_ports {ring.ENABLE}]", ""]
+
     lines += ["# SLEW AT THE CUT",
               "# Each start edge takes the slew that its own driver gives at the end of the other lap.",
               "set rise 0.05",
@@ -342,23 +375,45 @@ def predict(chosen, corner, folder, stages=STAGES, layout_folder=LAYOUT):
 
 # SIMULATION
 
-def ring_deck(name, order, header, netlist, supply, stop):
-    """The ring alone on its own supply, from its DC operating point: no .ic and no uic, so it must start by
-    itself."""
-    nodes = {"OUT": "out", "VDD": "ring_supply", "VSS": "0"}
-    lines = [f"* ring oscillator {name}", f".include \"{Path(header).resolve()}\"",
-             f".include \"{Path(netlist).resolve()}\"", OPTIONS,
-             f"vring ring_supply 0 {supply:g}",
-             f"xring {' '.join(nodes[port] for port in order)} {name}",
-             ".control", "set num_threads=1", FALLBACK, "set wr_singlescale", "set wr_vecnames",
-             f"tran 1p {stop:.6g} 0 {STEP:g}", "wrdata ring.txt v(out)", "quit", ".endc", ".end"]
+def one_edge(stages):
+    """Ring nodes and their levels (0 or 1) with a single edge in the loop: each carry follows its input and each
+    stage inverts, so only the last stage disagrees with the first."""
+    levels = []
+    for index in range(stages):
+        levels += [(f"ring_{index}", index % 2), (f"carry_{index}", index % 2)]
+    return levels
+
+
+def ring_deck(name, order, header, netlist, supply, stop, start=OPERATING_POINT, stages=STAGES):
+    """The ring alone on its own supply. The study's run starts from the DC operating point with no .ic and no
+    uic, so a ring with no enable must start by itself; the other starts set one edge by .ic or ramp the supply
+    from 0 V."""
+    nodes = {"OUT": "out", "VDD": "ring_supply", "VSS": "0", ring.ENABLE: "enable"}
+    if start.ramp:
+        source = f"vring ring_supply 0 pwl(0 0 {start.ramp:.6g} {supply:g})"
+    else:
+        source = f"vring ring_supply 0 {supply:g}"
+    study = start == OPERATING_POINT
+    lines = [f"* ring oscillator {name}, start {start.name}", f".include \"{Path(header).resolve()}\"",
+             f".include \"{Path(netlist).resolve()}\"", OPTIONS if study else START_OPTIONS, source]
+    if ring.ENABLE in order:
+        release = start.ramp + RELEASE
+        lines.append(f"venable enable 0 {supply:g}" if start.edge else
+                     f"venable enable 0 pwl(0 0 {release:.6g} 0 {release + RELEASE_RAMP:.6g} {supply:g})")
+    lines.append(f"xring {' '.join(nodes[port] for port in order)} {name}")
+    if start.edge:
+        lines.append(".ic " + " ".join(f"v(xring.{node})={level * supply:g}" for node, level in one_edge(stages)))
+    lines += [".control", "set num_threads=1", FALLBACK, "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.6g} 0 {STEP if study else START_STEP:g}", "wrdata ring.txt v(out)", "quit",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, netlist, header, supply, folder, stop):
+def simulate(name, netlist, header, supply, folder, stop, start=OPERATING_POINT, stages=STAGES, ports=PORTS):
     """The waves at OUT and the CPU seconds of the session."""
-    order = read_ports(netlist, name)
-    printed, _, cpu = session(Path(folder), "ring.sp", ring_deck(name, order, header, netlist, supply, stop))
+    order = read_ports(netlist, name, ports)
+    printed, _, cpu = session(Path(folder), "ring.sp", ring_deck(name, order, header, netlist, supply, stop, start,
+                                                                 stages))
     if re.search(r"^\s*Note: Transient op started", printed, re.M):
         raise IteraError(f"ngspice found no DC operating point for {name} and fell back to a transient; see "
                          f"{Path(folder) / 'ring.out'}")
@@ -409,6 +464,20 @@ def count(traces, supply, what):
     return Count(periods, sum(late) / len(late), kept[0][0])
 
 
+def ending(traces, supply, last=LAST):
+    """Mean of the last whole periods at OUT, or None when the ring does not run to the end of its window: fewer
+    than last whole periods at the end, or none in the last two periods' time."""
+    time, values = traces.time, traces["v(out)"]
+    rises = [moment for moment, direction in waves.crossings(time, values, supply / 2) if direction == "rise"]
+    spans = list(zip(rises, rises[1:]))[-last:]
+    if len(spans) < last or not all(whole(time, values, begin, end, supply) for begin, end in spans):
+        return None
+    period = (spans[-1][1] - spans[0][0]) / last
+    if time[-1] - spans[-1][1] > 2 * period:
+        return None
+    return period
+
+
 # RESULTS
 
 @dataclass(frozen=True)
@@ -418,12 +487,22 @@ class Result:
     prediction: Prediction
     window: float  # s
     cpu: float  # s, sta and ngspice
+    ends: dict = None  # start name -> period at the end of its window (s), None where the ring did not run
 
     @property
     def gap(self):
         if self.count.period is None:
             return None
         return (self.prediction.period - self.count.period) / self.count.period * 100
+
+    def off(self, start):
+        """How far a ramp's end period lies from the one-edge period, in percent, or None where either is
+        missing."""
+        ends = self.ends or {}
+        reference, found = ends.get(ONE_EDGE.name), ends.get(start)
+        if reference is None or found is None:
+            return None
+        return abs(found - reference) / reference * 100
 
     def figures(self):
         name = self.style
@@ -434,6 +513,11 @@ class Result:
         found[f"{name}_predicted_wires"] = str(int(self.prediction.wires))
         if self.gap is not None:
             found[f"{name}_gap_pct"] = f"{self.gap:.2f}"
+        for start, period in (self.ends or {}).items():
+            if period is not None:
+                found[f"{name}_{start}_ps"] = f"{period * 1e12:.1f}"
+            if start != ONE_EDGE.name and self.off(start) is not None:
+                found[f"{name}_{start}_pct"] = f"{self.off(start):.2f}"
         return found
 
 
@@ -441,15 +525,74 @@ def window(predicted):
     return max(FLOOR, PERIODS * predicted)
 
 
-def measure(chosen, netlist, header, supply, corner, folder, stages=STAGES, layout_folder=LAYOUT):
-    """One ring: OpenSTA's period first, which sets the window, then the simulation."""
+def start_window(start, predicted):
+    """A one-edge run starts at once; a ramp's run goes on after the ramp's end."""
+    if start.edge:
+        return max(FLOOR, EDGE_PERIODS * predicted)
+    return start.ramp + max(FLOOR, AFTER_PERIODS * predicted)
+
+
+def measure_all(styles, netlists, header, supply, corner, folder, stages=STAGES, layout_folder=LAYOUT, cores=None):
+    """Every ring: OpenSTA's period first, which sets the windows, then every run of it, one ngspice session each
+    in a pool of its own. A ring that fails is kept as its IteraError."""
     folder = Path(folder)
-    name = top(chosen, stages)
-    read_ports(netlist, name)
-    prediction = predict(chosen, corner, folder, stages, layout_folder)
-    stop = window(prediction.period)
-    traces, cpu = simulate(name, netlist, header, supply, folder, stop)
-    return Result(chosen.name, count(traces, supply, name), prediction, stop, cpu + prediction.cpu)
+    results, runs = {}, {}
+    with ThreadPoolExecutor(max_workers=cores or usable_cores()) as pool:
+        predictions = {}
+        for chosen in styles:
+            name = top(chosen, stages)
+            try:
+                read_ports(netlists[chosen.name], name, ring.ports(chosen))
+            except IteraError as error:
+                results[chosen.name] = error
+                continue
+            predictions[chosen.name] = pool.submit(predict, chosen, corner, folder / chosen.name, stages,
+                                                   layout_folder)
+        for chosen in styles:
+            if chosen.name not in predictions:
+                continue
+            try:
+                prediction = predictions[chosen.name].result()
+            except IteraError as error:
+                results[chosen.name] = error
+                continue
+            name, netlist = top(chosen, stages), netlists[chosen.name]
+            own = folder / chosen.name
+            study = pool.submit(simulate, name, netlist, header, supply, own, window(prediction.period),
+                                OPERATING_POINT, stages, ring.ports(chosen))
+            others = {start.name: pool.submit(simulate, name, netlist, header, supply, own / start.name,
+                                              start_window(start, prediction.period), start, stages,
+                                              ring.ports(chosen))
+                      for start in STARTS}
+            runs[chosen.name] = (prediction, study, others)
+    for chosen in styles:
+        if chosen.name not in runs:
+            continue
+        prediction, study, others = runs[chosen.name]
+        name = top(chosen, stages)
+        try:
+            traces, cpu = study.result()
+            found = count(traces, supply, name)
+            ends = {}
+            for start, future in others.items():
+                start_traces, start_cpu = future.result()
+                ends[start] = ending(start_traces, supply)
+                cpu += start_cpu
+        except IteraError as error:
+            results[chosen.name] = error
+            continue
+        results[chosen.name] = Result(chosen.name, found, prediction, window(prediction.period),
+                                      cpu + prediction.cpu, ends)
+    return {chosen.name: results[chosen.name] for chosen in styles}
+
+
+def measure(chosen, netlist, header, supply, corner, folder, stages=STAGES, layout_folder=LAYOUT):
+    """One ring with every start; its IteraError is raised."""
+    found = measure_all([chosen], {chosen.name: netlist}, header, supply, corner, folder, stages,
+                        layout_folder)[chosen.name]
+    if isinstance(found, IteraError):
+        raise found
+    return found
 
 
 # COMMAND
@@ -495,25 +638,15 @@ def settings(args, environment):
         else:
             netlists[name] = EXTRACTED / f"{top(chosen_style)}.spice"
     for name, path in netlists.items():
-        read_ports(path, top(ring.style(name)))
+        read_ports(path, top(ring.style(name)), ring.ports(ring.style(name)))
     return Settings(header, corner, folder.resolve(), supply, {name: Path(path).resolve()
                                                               for name, path in netlists.items()})
 
 
 def run_all(chosen):
-    """Every ring at once, one ngspice session each; a ring that fails is kept as its IteraError."""
+    """Every ring at once; a ring that fails is kept as its IteraError."""
     styles = [ring.style(name) for name in chosen.netlists]
-    with ThreadPoolExecutor(max_workers=min(len(styles), usable_cores())) as pool:
-        futures = {style.name: pool.submit(measure, style, chosen.netlists[style.name], chosen.header,
-                                           chosen.supply, chosen.corner, chosen.folder / style.name)
-                   for style in styles}
-    results = {}
-    for name, future in futures.items():
-        try:
-            results[name] = future.result()
-        except IteraError as error:
-            results[name] = error
-    return results
+    return measure_all(styles, chosen.netlists, chosen.header, chosen.supply, chosen.corner, chosen.folder)
 
 
 def main(argv=None, environment=None):
