@@ -40,10 +40,13 @@ STYLES = {
                        Stage(("it_fa20tg", {"A": "one", "B": "zero", "CI": "{here}", "S": "sum_{index}",
                                             "CO": "carry_{index}"}),
                              ("it_inv_1", {"A": "carry_{index}", "Y": "{next}"})), kit=False),
-    # B = 0, so X follows A; B = 1, so the nand inverts
+    # B = 0, so X follows A; B = 1, so the nand inverts. Three restoring gates a stage let the kit ring hold three
+    # edges at once, so the first nand takes B from EN: held low, it stops the ring with every node set, and its
+    # release starts one edge.
     "kit": Style("kit", ("sg13g2_tiehi", "L_HI"), ("sg13g2_tielo", "L_LO"), ("sg13g2_buf_1", "A", "X"),
                  Stage(("sg13g2_xor2_1", {"A": "{here}", "B": "zero", "X": "carry_{index}"}),
-                       ("sg13g2_nand2_1", {"A": "carry_{index}", "B": "one", "Y": "{next}"})), kit=True),
+                       ("sg13g2_nand2_1", {"A": "carry_{index}", "B": "one", "Y": "{next}"})), kit=True,
+                 enable="B"),
 }
 
 # Constant inputs that every stage must take from a tie cell, the enabled pin aside

@@ -15,6 +15,38 @@ def test_a_ring_has_its_stages_and_reads_back(name):
     assert schematic.count("\nX") == 9 * 2 + 3
 
 
+def test_the_kit_ring_alone_has_an_enable_on_its_first_nand():
+    assert ring.ports(ring.style("kit")) == ("EN", "OUT", "VDD", "VSS")
+    assert ring.ports(ring.style("it_fa21")) == ring.ports(ring.style("it_fa20tg")) == ("OUT", "VDD", "VSS")
+    text = ring.verilog(ring.style("kit"), 3)
+    assert "module ring_kit_3 (EN, OUT);" in text and "  input EN;" in text
+    assert "sg13g2_nand2_1 u_invert_0 (.A(carry_0), .B(EN), .Y(ring_1));" in text
+    assert "sg13g2_nand2_1 u_invert_1 (.A(carry_1), .B(one), .Y(ring_2));" in text
+    schematic = ring.cdl(ring.style("kit"), 3)
+    assert "*.PININFO EN:I OUT:O VDD:B VSS:B" in schematic.splitlines()
+    assert "Xu_invert_0 ring_1 carry_0 EN VDD VSS sg13g2_nand2_1" in schematic.splitlines()
+
+
+@pytest.mark.parametrize("edit, words", [
+    (("(.A(carry_1), .B(one)", "(.A(carry_1), .B(EN)"), "EN drives u_invert_0, u_invert_1, not u_invert_0 alone"),
+    (("(.A(carry_0), .B(EN)", "(.A(carry_0), .B(one)"), "EN drives no cell, not u_invert_0 alone"),
+    (("  input EN;\n", ""), "has no input EN"),
+    (("(.A(carry_0), .B(EN)", "(.A(carry_0), .B(zero)"), "EN drives no cell, not u_invert_0 alone")])
+def test_a_kit_ring_whose_enable_is_moved_or_lost_is_refused(edit, words):
+    chosen = ring.style("kit")
+    text = ring.verilog(chosen, 3)
+    assert edit[0] in text
+    with pytest.raises(IteraError, match=words):
+        ring.check(text.replace(*edit), chosen)
+
+
+def test_an_enable_in_a_ring_with_none_is_refused():
+    chosen = ring.style("it_fa21")
+    text = ring.verilog(chosen, 3).replace(".A(one), .B(zero), .CI(ring_0)", ".A(EN), .B(zero), .CI(ring_0)")
+    with pytest.raises(IteraError, match="u_carry_0 takes A from EN, not from a tie cell"):
+        ring.check(text, chosen)
+
+
 @pytest.mark.parametrize("name", ["it_fa21", "it_fa20tg"])
 def test_with_the_ties_each_carry_follows_its_input_and_each_stage_inverts(name):
     chosen = ring.style(name)

@@ -288,6 +288,12 @@ def test_a_garbled_netlist_fails(tmp_path, text, words):
     refused(words, bench.read_ports, path, "ring_it_fa21_9")
 
 
+def test_a_kit_ring_without_its_enable_fails(tmp_path):
+    path = tmp_path / "ring.spice"
+    path.write_text("* ring\n.subckt ring_kit_9 OUT VDD VSS\n.ends\n")
+    refused("ports OUT VDD VSS, not EN OUT VDD VSS", bench.read_ports, path, "ring_kit_9", ring.ports(ring.style("kit")))
+
+
 def test_the_ring_may_follow_its_cells_and_continue_its_port_line(tmp_path):
     path = tmp_path / "ring.spice"
     path.write_text("* ring\n.subckt it_inv_1 A Y VDD VSS\n.ends\n.subckt ring_it_fa21_9 VDD\n+ OUT VSS\n.ends\n")
@@ -353,6 +359,12 @@ def test_a_ring_without_an_enable_gets_no_enable_source(tmp_path):
     text = bench.ring_deck("ring_it_fa21_9", ("OUT", "VDD", "VSS"), tmp_path / "h.spice", tmp_path / "n.spice",
                            1.2, 30e-9)
     assert "venable" not in text
+
+
+def test_the_kit_rings_enable_stands_high_in_the_prediction():
+    kit_script = bench.script(ring.style("kit"), 3, "ring.v", ["a.lib"], None)
+    assert "set_case_analysis 1 [get_ports EN]" in kit_script.splitlines()
+    assert "set_case_analysis" not in bench.script(ring.style("it_fa21"), 3, "ring.v", ["a.lib"], None)
 
 
 def test_the_one_edge_start_sets_the_ring_nodes(tmp_path):

@@ -36,9 +36,8 @@ STEP = 5e-12  # largest time step
 MARGIN = 0.1
 WHOLE = 5  # whole periods for a ring that runs
 
-# The characteriser's options without klu and with a 1 TOhm shunt on every node. KLU finds no operating point for
-# the schematic kit ring, and gmin and source stepping both fail on the extracted kit ring at typ without the shunt,
-# which draws 1.2 pA a node.
+# The characteriser's options without klu and with a 1 TOhm shunt on every node, which draws 1.2 pA a node. A ring
+# with no enable rests at its metastable point in the DC solve, which KLU or gmin and source stepping alone can miss.
 OPTIONS = ".option noinit method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09 rshunt=1e12"
 
 # ngspice falls back to a transient of the whole circuit when the DC solve fails, which for a ring ends mid-swing
