@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first round of review read the specification and the plan and worked concrete cases through them. A second round added the cases marked R2, a third, after the core routed block, the cases marked R3, and a fourth, after the small cells, the cases marked R4. Each row gives the failing case, its severity, the fix in the plan or in the design, and the test or run that covers it. Status says whether that test or run is in CI today.
+The first round of review read the specification and the plan and worked concrete cases through them. A second round added the cases marked R2, a third, after the core routed block, the cases marked R3, and a fourth, after the small cells, the cases marked R4. Cases that later runs of the project found are marked P. Each row gives the failing case, its severity, the fix in the plan or in the design, and the test or run that covers it. Status says whether that test or run is in CI today.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +133,12 @@ The first round of review read the specification and the plan and worked concret
      - blocker on 2 cores, major on 8
      - Pools follow the CPUs that the process may use. ``python -m itera.budget`` estimates each step's wall time on 2 cores (its wall time, or its CPU time over two if that is longer), and the README's budget carries the estimate. The screen lever, which serves it_cmp42, comes with that cell.
      - tests/test_cores.py (a run pinned to two CPUs sizes its pools for two), tests/test_budget.py (the 2-core sum of a two-line file against a hand sum in both orders), and build/times.txt of each clean-clone CI
+     - in CI
+   * - P1
+     - After a 100 ns supply ramp ring_kit_9 kept three edges, 982 ps against 2962 ps.
+     - major
+     - EN on the first sg13g2_nand2_1 holds the ring until the supply stands.
+     - ring_start rows of signoff/itera.toml
      - in CI
 
 The reviewers also suspected that Magic's generator defaults (Via1, Metal2 and D, S, G text on every terminal) would disturb LVS and routing. The generator turns them off, and the ``lvs`` items of it_inv_1, it_xx11 and it_fa21 run on the result in CI.

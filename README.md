@@ -16,7 +16,7 @@ It runs the three configurations in order, and stops at the first that fails:
 
 - core: builds the core batch, characterises it at typ and slow (`make char`), places and routes the core block (`make block`), runs pytest and then `signoff run signoff/core.toml` whole;
 - kitref: characterises the kit reference cells and runs `signoff run signoff/kitref.toml` (`make kitref`);
-- itera: builds every cell of the library with lef/itera.lef, characterises the logic cells (it_inv_4, it_buf_2, it_tiehi, it_tielo) and the arith cell (it_fa20tg) into Liberty files of their own, places and routes itera's block of every row cell (`make route BLOCK_NAME=itera`) and the three ring oscillators (`make rings`), runs the second pytest pass (tests marked `itera`, which read what this step and kitref build) and `signoff run signoff/itera.toml`, whose energy bench measures energy per add and whose ring bench measures and predicts the rings' periods at typ and slow (doc/study.md).
+- itera: builds every cell of the library with lef/itera.lef, characterises the logic cells (it_inv_4, it_buf_2, it_tiehi, it_tielo) and the arith cell (it_fa20tg) into Liberty files of their own, places and routes itera's block of every row cell (`make route BLOCK_NAME=itera`) and the three ring oscillators (`make rings`), runs the second pytest pass (tests marked `itera`, which read what this step and kitref build) and `signoff run signoff/itera.toml`, whose energy bench measures energy per add and whose ring bench measures and predicts the rings' periods and starts every ring from supply ramps at typ and slow (doc/study.md).
 
 It then prints `signoff/pending`, `build/times.txt` and the budget read from it. Some tests read build/extracted, build/lib and build/block, so `make pytest` on its own needs `make block` first, which builds and characterises the cells before it places them. Both commands first make `.venv` from requirements.txt when it is missing or older than that file, so a fresh clone needs no other set-up.
 

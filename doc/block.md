@@ -192,13 +192,13 @@ From `make route BLOCK_NAME=itera` (build/block/itera/openroad.log and build/tim
 
 ## Ring oscillators
 
-Each ring is a block that the die will take as a hard macro. itera/ring.py writes its structural Verilog and CDL, and the shared platform places and routes it, so no wire of a ring is drawn by hand. Every ring has 9 stages, ring nodes ring_0 to ring_8 and one signal pin, OUT, which it_buf_2 or sg13g2_buf_1 drives from ring_0.
+Each ring is a block that the die will take as a hard macro. itera/ring.py writes its structural Verilog and CDL, and the shared platform places and routes it, so no wire of a ring is drawn by hand. Every ring has 9 stages, ring nodes ring_0 to ring_8 and the output OUT, which it_buf_2 or sg13g2_buf_1 drives from ring_0. The kit ring also has the input EN, which starts and stops it (doc/study.md, Ring oscillators).
 
 | Ring | Stage | Constants | Rows |
 |---|---|---|---|
 | ring_it_fa21_9 | it_fa21 carry (CI to CO), then it_inv_1 | A from it_tiehi, B from it_tielo | ours, itSite |
 | ring_it_fa20tg_9 | it_fa20tg carry (CI to CO), then it_inv_1 | A from it_tiehi, B from it_tielo | ours, itSite |
-| ring_kit_9 | sg13g2_xor2_1 (A to X), then sg13g2_nand2_1 | xor2 B from sg13g2_tielo, nand2 B from sg13g2_tiehi | the kit's, CoreSite |
+| ring_kit_9 | sg13g2_xor2_1 (A to X), then sg13g2_nand2_1 | xor2 B from sg13g2_tielo, nand2 B from sg13g2_tiehi, but B of u_invert_0 from the input EN | the kit's, CoreSite |
 
 `make ring STYLE=it_fa21` (or `STYLE=kit`, or `make rings` for both) builds a ring into build/ring/STYLE:
 
@@ -238,11 +238,11 @@ Note that the ORFS tracks put Metal1, Metal3 and Metal5 on a 0.48 um pitch and M
 
 ### Abstract
 
-itera/lef.py writes the abstract from the streamed GDS (`block_lef`). SIZE is the prBoundary that KLayout draws from the DEF's die area. A port's PIN holds the top cell's pin shapes on every net that a label of its name lies on, so the VDD and VSS stripes without a label join their pin through the rails. Every other piece of metal, the cells' own included, is OBS on its layer. OUT is a Metal3 pin on the right edge (flow/ring/pins.tcl), and VDD and VSS are the Metal4 stripes. A port with no label, or a pin shape on a net with no label, stops the writer with one line.
+itera/lef.py writes the abstract from the streamed GDS (`block_lef`). SIZE is the prBoundary that KLayout draws from the DEF's die area. A port's PIN holds the top cell's pin shapes on every net that a label of its name lies on, so the VDD and VSS stripes without a label join their pin through the rails. Every other piece of metal, the cells' own included, is OBS on its layer. OUT is a Metal3 pin on the right edge and EN of the kit ring a Metal3 pin on the left edge (flow/ring/pins.tcl), and VDD and VSS are the Metal4 stripes. A port with no label, or a pin shape on a net with no label, stops the writer with one line.
 
 ### Results
 
-From `make rings` in the clean-clone `.ci/run` of commit 7be4d09 (build/ring/STYLE/openroad.log and build/times.txt) on this machine, and for ring_it_fa20tg_9 of commit 172c4ec, all at a target utilisation of 80%:
+From `make rings` in the clean-clone `.ci/run` of commit 7be4d09 (build/ring/STYLE/openroad.log and build/times.txt) on this machine, for ring_it_fa20tg_9 of commit 172c4ec, and for ring_kit_9 from `make ring STYLE=kit` at commit 27570e2, all at a target utilisation of 80%:
 
 | Figure | ring_it_fa21_9 | ring_it_fa20tg_9 | ring_kit_9 |
 |---|---|---|---|
@@ -251,23 +251,22 @@ From `make rings` in the clean-clone `.ci/run` of commit 7be4d09 (build/ring/STY
 | Cells | 9 it_fa21, 9 it_inv_1, it_buf_2, it_tiehi, it_tielo, 10 it_tap, 46 it_fill | 9 it_fa20tg and the same others | 9 sg13g2_xor2_1, 9 sg13g2_nand2_1, sg13g2_buf_1, sg13g2_tiehi, sg13g2_tielo, 6 sg13g2_fill_1, 11 sg13g2_fill_2 |
 | Utilisation, taps in | 408 um2, 80.0% | 408 um2, 80.0% | 218 um2, 81.1% (no taps) |
 | Utilisation, netlist alone | 363.7 um2, 71.3% | 363.7 um2, 71.3% | 217.7 um2, 81.1% |
-| Pin access | 67 of 67 pins | no pin without access points (stdCellPinNoAp 0) | 58 of 58 pins |
-| Detailed routing, violations after each iteration | 2, 1, 0 | 0 | 4, 0 |
-| Routed wire length | 263 um (Metal2 156 um, Metal3 107 um), 101 vias | 251 um (Metal2 155 um, Metal3 96 um), 95 vias | 201 um (Metal2 134 um, Metal3 66 um), 88 vias |
+| Pin access | 67 of 67 pins | no pin without access points (stdCellPinNoAp 0) | no pin without access points (stdCellPinNoAp 0) |
+| Detailed routing, violations after each iteration | 2, 1, 0 | 0 | 1, 0 |
+| Routed wire length | 263 um (Metal2 156 um, Metal3 107 um), 101 vias | 251 um (Metal2 155 um, Metal3 96 um), 95 vias | 230 um (Metal2 139 um, Metal3 91 um), 92 vias |
 | OpenROAD antenna check | 0 net and 0 pin violations | 0 net and 0 pin violations | 0 net and 0 pin violations |
-| Layout step, whole | 4.3 s wall | 3 s wall | 3.0 s wall |
+| Layout step, whole | 4.3 s wall | 3 s wall | 11.2 s wall, with other runs on the machine |
 
 The die is the core plus the platform's margins, which hold the route from the buffer to OUT. The margins take 43% of the it_fa21 ring and 50% of the kit ring.
 
-`signoff run signoff/itera.toml` of the same runs, with the rings as `[[cell]]` entries (row = false, bench = "ring"), gave:
+`signoff run signoff/itera.toml` of the same runs, and `--only drc,lvs,pex,lef,original` at commit 27570e2 for ring_kit_9, with the rings as `[[cell]]` entries (row = false, bench = "ring"), gave:
 
 | Check | ring_it_fa21_9 | ring_it_fa20tg_9 | ring_kit_9 |
 |---|---|---|---|
 | drc | no violation | no violation | no violation |
-| lvs | 215 devices and 3 ports match, port order as configured | 206 devices and 3 ports match, port order as configured | 138 devices and 3 ports match, port order as configured |
-| pex | 140.6 fF of wiring | 132.9 fF of wiring | 77.97 fF of wiring |
-| lef | 27.84 by 32.34 um, 3 pins, no metal outside a PIN or OBS | 27.84 by 32.34 um, 3 pins, no metal outside a PIN or OBS | 23.52 by 22.68 um, 3 pins, no metal outside a PIN or OBS |
-
+| lvs | 215 devices and 3 ports match, port order as configured | 206 devices and 3 ports match, port order as configured | 138 devices and 4 ports match, port order as configured |
+| pex | 140.6 fF of wiring | 132.9 fF of wiring | 84.96 fF of wiring |
+| lef | 27.84 by 32.34 um, 3 pins, no metal outside a PIN or OBS | 27.84 by 32.34 um, 3 pins, no metal outside a PIN or OBS | 23.52 by 22.68 um, 4 pins, no metal outside a PIN or OBS |
 | original | differs from all 168 kit cells | differs from all 168 kit cells | differs from all 168 kit cells |
 | logic (the ring bench stands in) | open: the bench's row of it_fa28 is not measured yet | open: the same row | open: the same row |
 

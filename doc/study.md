@@ -59,7 +59,7 @@ signoff's logic check holds every output of every cell within 10% of a rail in e
 
 ## Ring oscillators
 
-A ring closes nine stages into a loop (itera/ring.py). A stage of ring_it_fa21_9 is the carry of it_fa21 with A tied high by it_tiehi and B tied low by it_tielo, so CO follows CI, and an it_inv_1 makes the stage invert. ring_it_fa20tg_9 has the same ties and inverter. In it_fa20tg, A = 1 and B = 0 give X = 1, so N9 and P9 pass CI to CO and N10 and P10, which would pass A, are off. A stage of ring_kit_9 is an sg13g2_xor2_1 with B from sg13g2_tielo, which passes A, and an sg13g2_nand2_1 with B from sg13g2_tiehi, which inverts. Each ring drives OUT from node ring_0 through its buffer (it_buf_2 in our rings, sg13g2_buf_1 in the kit's). The rings are placed and routed on the shared platform (doc/block.md), and their period is the study's measure of carry speed in layout.
+A ring closes nine stages into a loop (itera/ring.py). A stage of ring_it_fa21_9 is the carry of it_fa21 with A tied high by it_tiehi and B tied low by it_tielo, so CO follows CI, and an it_inv_1 makes the stage invert. ring_it_fa20tg_9 has the same ties and inverter. In it_fa20tg, A = 1 and B = 0 give X = 1, so N9 and P9 pass CI to CO and N10 and P10, which would pass A, are off. A stage of ring_kit_9 is an sg13g2_xor2_1 with B from sg13g2_tielo, which passes A, and an sg13g2_nand2_1 with B from sg13g2_tiehi, which inverts. The first sg13g2_nand2_1 takes B from the ring's input EN instead. With EN low its output is held high, every node of the ring is set and the ring stands still, and raising EN starts exactly one edge. It is there because each kit stage restores the level through three gates, so a pulse of a third of the period travels round the loop without shrinking, and a ring that comes up with three edges keeps them. Our rings have no enable, and every start of theirs ends at the period of one edge (Starts below). Each ring drives OUT from node ring_0 through its buffer (it_buf_2 in our rings, sg13g2_buf_1 in the kit's). The rings are placed and routed on the shared platform (doc/block.md), and their period is the study's measure of carry speed in layout.
 
 The bench `python -m itera.bench.ring` measures each ring and predicts its period with OpenSTA. In signoff it is the bench named ring, whose cell list names every ring, so the netlist that signoff extracts for it holds them all:
 
@@ -73,10 +73,22 @@ By hand it takes `--corner`, `--folder` and `--netlist` (one file that holds eve
 
 ### Measurement
 
-- The extracted ring sits alone on its own supply and starts from its DC operating point, with no .ic and no uic. The window is 15 predicted periods, and at least 10 ns, with a largest step of 5 ps. Each ring runs in its own ngspice session on one thread. The period moved by 0.02% between steps of 2 and 10 ps.
+- The extracted ring sits alone on its own supply and starts from its DC operating point, with no .ic and no uic. EN of the kit ring is low at that point and rises 1 ns later. The window is 15 predicted periods, and at least 10 ns, with a largest step of 5 ps. Each run is an ngspice session of its own on one thread. The period moved by 0.02% between steps of 2 and 10 ps.
 - A whole period runs from one rising crossing of half the supply at OUT to the next, and OUT must fall below 10% and rise above 90% of the supply between them. The ring has started at the first whole period, and the count stops at the first period that is not whole. The measured period is the mean of the whole periods that start in the second half of the window.
 - A ring with fewer than five whole periods gets no period and no gap. An OUT that never crosses half the supply is read as a ring that settled or never started (0 periods) when it rests within 10% of one rail over the second half of the window. Anywhere else the bench fails.
-- The deck drops KLU and puts 1 TΩ from every node to ground. Without them, no DC point was found for the kit ring: KLU failed on its schematic, and gmin and source stepping failed on its extracted netlist at typ. The shunt moved no measured period by more than 0.1 ps. When the DC solve fails, ngspice falls back to a transient of the whole circuit, which for a ring ends mid-swing, so a run that took that path is refused.
+- The deck drops KLU and puts 1 TΩ from every node to ground, because a ring with no enable rests at its metastable point in the DC solve, which KLU or gmin and source stepping alone can miss. The shunt moved no measured period by more than 0.1 ps. When the DC solve fails, ngspice falls back to a transient of the whole circuit, which for a ring ends mid-swing, so a run that took that path is refused.
+
+### Starts
+
+A ring must run at the period of one edge in its loop however it comes up, or the die reads a harmonic. Each ring therefore also runs from three other starts, each in its own session:
+
+| Start | Supply | EN of the kit ring | Window |
+|---|---|---|---|
+| One edge | stands at the corner's supply | high | 12 predicted periods |
+| 1 ns ramp | ramps from 0 V in 1 ns, no initial condition | low until 1 ns after the ramp | the ramp and 12 predicted periods |
+| 100 ns ramp | ramps from 0 V in 100 ns, no initial condition | low until 1 ns after the ramp | the ramp and 12 predicted periods |
+
+The one-edge start sets the ring's nodes by .ic, ring_k and carry_k to k mod 2, so that only the last stage disagrees with the first. Each start's period is the mean of the last six whole periods of its window, and none is read when the ring has stopped before the end. The bench prints STYLE_START_ps for each start and STYLE_ramp1ns_pct and STYLE_ramp100ns_pct, how far the ramp's period lies from the one-edge period, which the ring_start rows of signoff/itera.toml hold within 10% at every corner. These runs need no more precision than that, so they take ngspice's default trtol of 7 and a 20 ps step. That cost a third of the study's options and gave one-edge periods 0.5% to 0.7% longer at typ.
 
 ### Prediction
 
@@ -93,18 +105,29 @@ The wire from u_carry_0 to u_invert_0 is the one wire whose delay is left out, t
 
 ### Results
 
-From the ring bench inside `signoff run signoff/itera.toml`, in the clean-clone `.ci/run` of commit 172c4ec on this machine (build/signoff/itera/spec/ring/CORNER/command.log):
+From `python -m itera.bench.ring --corner typ` and `--corner slow` on a build of commit 27570e2, after `make test` and `make ring STYLE=kit` (build/ring_bench/CORNER). The it_fa21 and it_fa20tg rows equal those of the bench inside signoff in the clean-clone `.ci/run` of commit 172c4ec.
 
 | Corner | Ring | Stages | Whole periods | Measured period (ps) | Predicted period (ps) | Gap (%) |
 |---|---|---|---|---|---|---|
 | typ, 1.20 V, 25 C | it_fa21 | 9 | 10 | 1928.9 | 1467.1 | -23.94 |
 | typ, 1.20 V, 25 C | it_fa20tg | 9 | 11 | 1861.9 | 1472.9 | -20.89 |
-| typ, 1.20 V, 25 C | kit | 9 | 15 | 2940.1 | 3100.5 | 5.46 |
+| typ, 1.20 V, 25 C | kit | 9 | 14 | 3066.3 | 3170.7 | 3.40 |
 | slow, 1.08 V, 125 C | it_fa21 | 9 | 10 | 3181.7 | 2479.5 | -22.07 |
 | slow, 1.08 V, 125 C | it_fa20tg | 9 | 11 | 3072.9 | 2492.4 | -18.89 |
-| slow, 1.08 V, 125 C | kit | 9 | 15 | 4741.5 | 4935.8 | 4.10 |
+| slow, 1.08 V, 125 C | kit | 9 | 14 | 4948.2 | 5048.8 | 2.03 |
 
-The gap is (predicted - measured) / measured. In that run one corner of the bench, three rings in parallel, took 2.3 CPU-minutes at typ and 2.2 at slow, in 68 and 66 s of wall time (build/times.txt), so the bench's `minutes` of 10 leaves a margin of more than 4 on one core. The clean-clone run of 7be4d09, before the characteriser's lever, gave the same measured periods and predictions of 1467.3 and 2479.2 ps for the it_fa21 ring. The characteriser's lever, which moved every Liberty entry within the bounds of doc/characterisation.md (Levers), changed those predictions by 0.2 and 0.3 ps. `python -m itera.bench.ring --corner typ` and `--corner slow` on a build of the branch that added it_fa20tg (98457d8) printed the same figures for it_fa20tg, and `python -m itera ro --adder it_fa20tg --stages 9` printed its typ figures.
+The gap is (predicted - measured) / measured. The periods of the other starts, from the same runs:
+
+| Corner | Ring | One edge (ps) | After a 1 ns ramp (ps) | After a 100 ns ramp (ps) | Largest distance from one edge (%) |
+|---|---|---|---|---|---|
+| typ | it_fa21 | 1938.1 | 1938.3 | 1938.1 | 0.01 |
+| typ | it_fa20tg | 1869.9 | 1869.9 | 1869.9 | 0.00 |
+| typ | kit | 3088.4 | 3088.4 | 3088.4 | 0.00 |
+| slow | it_fa21 | 3195.9 | 3196.1 | 3195.9 | 0.00 |
+| slow | it_fa20tg | 3085.1 | 3085.0 | 3085.0 | 0.00 |
+| slow | kit | 4982.8 | 4982.8 | 4982.8 | 0.00 |
+
+One corner of the bench, the three rings in four runs each on four cores, took 10.4 CPU-minutes at typ and 9.4 at slow in 186 and 174 s of wall time (build/times.txt), so its `minutes` of 25 leaves a margin of more than 2 on one core. `python -m itera ro --adder STYLE --stages 9` runs the same starts for one ring.
 
 Before the layout existed, each ring was also simulated from its schematic with the extracted cells and no wiring (`python -m itera.bench.ring --corner CORNER --schematic`). Those predictions had no wire parasitics:
 
@@ -115,7 +138,7 @@ Before the layout existed, each ring was also simulated from its schematic with 
 | slow | it_fa21 | 2323.2 | 2151.1 | -7.41 |
 | slow | kit | 4123.3 | 4634.0 | 12.39 |
 
-OpenSTA's period for the it_fa21 ring lies 22% to 24% below the measured one, for the it_fa20tg ring 19% to 21% below it, and for the kit ring 4% to 5% above it. The sign of the gap of our two rings is what the architecture expects of a passive carry chain, and the carry of it_fa20tg passes a transmission gate in the same way. In each it_fa21 stage the carry passes a transmission gate with no gain, so it_inv_1 drives the CO side as well as the CI pin. The CI capacitance in the Liberty was measured with CO at the smallest load (doc/characterisation.md), and a table lookup on CI's slew cannot carry the driver's strength into the pass gate's delay. Layout adds wiring on both sides of every gate. The measured period rose 36% from the schematic to the extracted ring at typ, where OpenSTA's rose 16% with the SPEF. Each kit stage restores the level through driven CMOS outputs, so table delays add up as a timer assumes. The kit's Liberty runs a few percent slow against the kit's extracted layout. These gaps are results of the study, and nothing was tuned to close them.
+OpenSTA's period for the it_fa21 ring lies 22% to 24% below the measured one, for the it_fa20tg ring 19% to 21% below it, and for the kit ring 2% to 3.4% above it. The sign of the gap of our two rings is what the architecture expects of a passive carry chain, and the carry of it_fa20tg passes a transmission gate in the same way. In each it_fa21 stage the carry passes a transmission gate with no gain, so it_inv_1 drives the CO side as well as the CI pin. The CI capacitance in the Liberty was measured with CO at the smallest load (doc/characterisation.md), and a table lookup on CI's slew cannot carry the driver's strength into the pass gate's delay. Layout adds wiring on both sides of every gate. The measured period rose 36% from the schematic to the extracted ring at typ, where OpenSTA's rose 16% with the SPEF. Each kit stage restores the level through driven CMOS outputs, so table delays add up as a timer assumes. The kit's Liberty runs a few percent slow against the kit's extracted layout. These gaps are results of the study, and nothing was tuned to close them.
 
 The it_fa20tg ring runs 3.5% faster than the it_fa21 ring at both corners, although its eight-stage ripple is 8% slower. The ring restores the level with an it_inv_1 after every stage, where in the ripple the carry passes all eight stages with no gate between them.
 
