@@ -5,8 +5,8 @@ PYTHON = $(VENV)/bin/python
 TIMES = build/times.txt
 TIMED = /usr/bin/time -q -a -o $(TIMES) -f
 
-.PHONY: venv test pytest cells check char char-plain corners block route sweep ring rings kitref itera pytest-itera ripple \
-	signoff views example bench benches report clean
+.PHONY: venv test pytest cells check char char-plain between corners block route sweep ring rings kitref itera \
+	pytest-itera ripple signoff views example bench benches report clean
 
 # PYTHON ENVIRONMENT
 # The stamp is newer than requirements.txt once the venv holds what it lists.
@@ -53,6 +53,13 @@ char-plain: char
 	$(PYTHON) -m itera char --corner slow --config $(BATCH) --plain
 	$(PYTHON) -m itera.char.compare --config $(BATCH) --corner typ
 	$(PYTHON) -m itera.char.compare --config $(BATCH) --corner slow
+
+# Every Liberty table of the core, logic and arith cells at the middle of every index cell, simulated on the extracted
+# cells at typ and slow, into build/between/full (doc/characterisation.md, Between grid points). The tests take a
+# sample of the same points; this runs outside CI, after make itera.
+between: venv
+	for config in core logic arith; do for corner in typ slow; do \
+	  $(PYTHON) -m itera.char.between --config $$config --corner $$corner --full || exit 1; done; done
 
 # Every corner file, the study corners too; CI runs only typ and slow. The energy bench runs here outside
 # signoff, with its own header, on the kit cells that signoff extracts for kitref.

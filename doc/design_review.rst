@@ -140,6 +140,12 @@ The first round of review read the specification and the plan and worked concret
      - EN on the first sg13g2_nand2_1 holds the ring until the supply stands.
      - ring_start rows of signoff/itera.toml
      - in CI
+   * - P2
+     - it_inv_1 at slow, 2.126 ns and 10.1 fF, read 16% fast between 1 and 23.4 fF.
+     - major
+     - Driven index adds 42.4 ps, 2.8, 7.8 and 13 fF, the pass index 0.459 ns and 4.7 fF.
+     - tests/test_char_between.py
+     - in CI
 
 The reviewers also suspected that Magic's generator defaults (Via1, Metal2 and D, S, G text on every terminal) would disturb LVS and routing. The generator turns them off, and the ``lvs`` items of it_inv_1, it_xx11 and it_fa21 run on the result in CI.
 

@@ -10,7 +10,7 @@ from .cells import load as record_of
 from .char import deck
 from .kit import LAYERS, root
 
-SLEW = 0.0966           # ns, held by the kit's 7 x 7 index and the pass outputs' 9 x 8
+SLEW = 0.0966           # ns, held by the driven and the pass outputs' indices
 LOAD = 0.0078           # pF, each table is read at its smallest load at or above this
 DIRECTIONS = ("input", "output")
 EDGES = ("rise", "fall")
@@ -296,11 +296,7 @@ def page(cell_name, libraries, gds_path, picture_path, kit_path):
     passed = bool(record_of(cell_name).passed)
     if rows:
         loads = join([f"{load * 1e3:g} fF" for load in sorted({place[1] for *_, place, _ in rows})])
-        if passed:
-            reading = (f"at its smallest load of {LOAD * 1e3:g} fF or more, here {loads}, because the pass outputs' "
-                       "9 x 8 index and the kit's 7 x 7 index share no load above 1 fF")
-        else:
-            reading = f"and load {loads}"
+        reading = f"and load {loads}"
         lines += ["## Timing and energy", "",
                   "The table gives the default arcs, the timing and internal_power groups without `when`. Each "
                   f"table is read at input slew {SLEW * 1e3:g} ps {reading}. {thresholds(library)} The edge is that "

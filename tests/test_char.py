@@ -278,7 +278,7 @@ def test_the_ramp_is_the_slew_over_the_thresholds(levers):
 # LIBERTY
 
 def written(tmp_path, states=()):
-    table = [[0.01 * (row + 1) + 0.001 * column for column in range(7)] for row in range(7)]
+    table = [[0.01 * (row + 1) + 0.001 * column for column in range(len(deck.LOADS))] for row in range(len(deck.SLEWS))]
     arc = {"sense": "negative_unate", "rise": {"delay": table, "slew": table, "energy": table},
            "fall": {"delay": table, "slew": table, "energy": table}, "states": list(states)}
     result = {"name": "it_inv_1", "ports": ("A", "Y", "VDD", "VSS"), "inputs": ("A",), "area": 6.6528,

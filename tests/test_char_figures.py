@@ -15,7 +15,7 @@ LIBERTY = ROOT / "build" / "lib" / "itera_core_typ_1p20V_25C.lib"
 
 VDD = 1.2            # V
 LOAD = 0.3e-12       # F, the deck's load on Y
-POINT = (0, 6)       # slew 0.0186 ns, load 0.3 pF
+POINT = (0, 9)       # slew 0.0186 ns, load 0.3 pF
 SLEW = 0.0186e-9     # s, 20-80%
 
 # TOLERANCES

@@ -80,13 +80,13 @@ OFF_GRID = {
     "b_to_co_when": ("slow", "B", "CO", "fall", "A&!CI", "cell_fall", 0.0576, 0.0044),
     "ci_to_s_transition": ("typ", "CI", "S", "rise", None, "rise_transition", 0.4851, 0.0288),
 }
-# Both miss today, and no index point was added for them (doc/characterisation.md, Between grid points). Each
-# keeps a band around its present gap, (Liberty - ngspice) / ngspice, so that a regression still fails.
+# The first misses with the index points of doc/characterisation.md too, and keeps a band around its present gap,
+# (Liberty - ngspice) / ngspice, so that a regression still fails.
 OFF_GRID_MISSES = {
-    "b_to_co_when": "B to CO is not bilinear between 2.8 and 7.8 fF at sharp slews in the pass states",
-    "ci_to_s_transition": "the default transition is an entry-by-entry maximum of states that swap places",
+    "b_to_co_when": "in the pass states the delay of B to CO steps across a line of slew and load at sharp slews, "
+                    "which no bilinear table follows",
 }
-OFF_GRID_BANDS = {"b_to_co_when": (-0.25, -0.06), "ci_to_s_transition": (0.05, 0.15)}
+OFF_GRID_BANDS = {"b_to_co_when": (0.08, 0.24)}
 
 
 def simulated_off_grid(name, folder):
@@ -118,11 +118,12 @@ def logic_when(case):
     return logic.when(case.state)
 
 
-@pytest.fixture(scope="module", params=list(OFF_GRID))
+@pytest.fixture(scope="module")
 def off_grid(request, tmp_path_factory):
     return request.param, *simulated_off_grid(request.param, tmp_path_factory.mktemp(request.param))
 
 
+@pytest.mark.parametrize("off_grid", list(OFF_GRID), indirect=True)
 def test_the_off_grid_cases_of_the_review(request, off_grid):
     name, slew, load, table, simulated = off_grid
     if name in OFF_GRID_MISSES:
@@ -131,6 +132,7 @@ def test_the_off_grid_cases_of_the_review(request, off_grid):
                                       f"ngspice {simulated * 1e3:.1f} ps")
 
 
+@pytest.mark.parametrize("off_grid", list(OFF_GRID_MISSES), indirect=True)
 def test_the_off_grid_misses_stay_in_their_bands(off_grid):
     name, slew, load, table, simulated = off_grid
     assert set(OFF_GRID_BANDS) == set(OFF_GRID_MISSES)

@@ -142,7 +142,7 @@ LIBRARIES = {"typ": ROOT / "lib" / "itera_core_typ_1p20V_25C.lib",
              "slow": ROOT / "lib" / "itera_core_slow_1p08V_125C.lib"}
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 ARCS = {"it_inv_1": ("A", "Y", "fall"), "it_xx11": ("B", "XN", "rise"), "it_fa21": ("A", "CO", "rise")}
-LOADS = {"it_inv_1": "23.4", "it_xx11": "7.8", "it_fa21": "7.8"}     # fF, load of the stated point
+LOADS = {"it_inv_1": "7.8", "it_xx11": "7.8", "it_fa21": "7.8"}     # fF, load of the stated point
 
 
 @pytest.fixture(scope="module")
@@ -436,14 +436,13 @@ def test_a_liberty_of_another_corner_fails(sheets):
 
 
 # INDEX SENTENCES
-PASS_SENTENCE = "because the pass outputs' 9 x 8 index and the kit's 7 x 7 index share no load above 1 fF"
 PASS_GATE = "on pass-gate arcs, charges a node through a pass device"
 
 
-def test_the_pass_index_sentence_stands_only_with_pass_outputs(sheets):
+def test_every_page_reads_its_tables_at_one_point_and_the_pass_sentence_stands_only_with_pass_outputs(sheets):
     _, _, pages = sheets
-    assert PASS_SENTENCE in pages["it_xx11"] and PASS_SENTENCE in pages["it_fa21"]
-    assert PASS_SENTENCE not in pages["it_inv_1"] and "and load 23.4 fF." in pages["it_inv_1"]
+    for name in ("it_inv_1", "it_xx11", "it_fa21"):
+        assert "Each table is read at input slew 96.6 ps and load 7.8 fF." in pages[name], name
     assert PASS_GATE in pages["it_fa21"]
     assert "A negative energy means" in pages["it_inv_1"] and PASS_GATE not in pages["it_inv_1"]
 
@@ -451,21 +450,20 @@ def test_the_pass_index_sentence_stands_only_with_pass_outputs(sheets):
 @pytest.mark.parametrize("name", list(cells.records()))
 def test_committed_pages_carry_the_pass_sentences_only_with_pass_outputs(name):
     text = (ROOT / "datasheets" / f"{name}.md").read_text()
-    passed = bool(cells.load(name).passed)
-    assert (PASS_SENTENCE in text) == passed
-    if not passed:
+    if not cells.load(name).passed:
         assert "pass-gate" not in text and "pass device" not in text
 
 
 # INDICES
-def test_driven_outputs_take_the_kit_index_and_pass_outputs_every_kit_slew():
+def test_driven_outputs_take_the_kit_slews_and_more_loads_and_pass_outputs_every_kit_slew():
     cell = kit("typ_1p20V_25C").cell("sg13g2_inv_1")
     rise = cell.arcs_between("A", "Y")[0].tables["cell_rise"]
-    assert (rise.index_1, rise.index_2) == (deck.SLEWS, deck.LOADS)
+    assert (rise.index_1, rise.index_2) == (deck.KIT_SLEWS, deck.KIT_LOADS)
     assert set(rise.index_1) <= set(deck.PASS_SLEWS)
     ours = liberty.read(LIBRARIES["typ"])
     driven = ours.cell("it_inv_1").arcs_between("A", "Y")[0].tables["cell_rise"]
-    assert (driven.index_1, driven.index_2) == (rise.index_1, rise.index_2)
+    assert set(rise.index_1) < set(driven.index_1) and set(rise.index_2) < set(driven.index_2)
+    assert (driven.index_1, driven.index_2) == (deck.SLEWS, deck.LOADS)
     for arc in ours.cell("it_fa21").arcs + ours.cell("it_xx11").arcs:
         for table in arc.tables.values():
             assert set(rise.index_1) <= set(table.index_1)

@@ -7,7 +7,7 @@ module it_buf_2 (A, X);
   assign X = A;
 
   specify
-    // delays at input slew 0.0966 ns and load 0.0234 pF
-    (A => X) = (0.11259, 0.111486);
+    // delays at input slew 0.0424 ns and load 0.0028 pF
+    (A => X) = (0.0619074, 0.06278);
   endspecify
 endmodule

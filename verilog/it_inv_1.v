@@ -7,7 +7,7 @@ module it_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    // delays at input slew 0.0966 ns and load 0.0234 pF
-    (A => Y) = (0.106003, 0.103517);
+    // delays at input slew 0.0424 ns and load 0.0028 pF
+    (A => Y) = (0.0325755, 0.0327804);
   endspecify
 endmodule

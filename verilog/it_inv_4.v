@@ -7,7 +7,7 @@ module it_inv_4 (A, Y);
   assign Y = ~A;
 
   specify
-    // delays at input slew 0.0966 ns and load 0.0234 pF
-    (A => Y) = (0.0587281, 0.0599099);
+    // delays at input slew 0.0424 ns and load 0.0028 pF
+    (A => Y) = (0.0237931, 0.0246534);
   endspecify
 endmodule

@@ -7,15 +7,21 @@ from .. import IteraError, kit
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ROOT / "corners"
 
-# Kit's Liberty indices, ns and pF
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# Kit's Liberty indices, ns and pF, which the kit reference cells keep
+KIT_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+KIT_LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# A driven output's delay and transition bend hard between the kit's 1 and 23.4 fF at slow input ramps, where
+# bilinear interpolation fell up to 16% short, and it_inv_4's between its 18.6 and 96.6 ps, so our driven outputs
+# take the pass outputs' points in both spans.
+SLEWS = (0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0028, 0.0078, 0.013, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
 # A pass output slows with the load far more than a driven one, so its loads end at 0.1 pF. Its delay bends
-# hardest below 7.8 fF and above 1.26 ns, where the kit's spacing missed by up to 7.6% between points, and its
-# transition follows the input ramp below 0.1 ns, so each of those gaps gets its geometric mean.
-PASS_SLEWS = (0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.78, 2.5074)
-PASS_LOADS = (0.001, 0.0028, 0.0078, 0.013, 0.0216, 0.036, 0.06, 0.1)
+# hardest below 7.8 fF, between 0.33 and 0.64 ns and above 1.26 ns, and its transition follows the input ramp below
+# 0.1 ns, so each of those gaps gets its geometric mean.
+PASS_SLEWS = (0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.4594, 0.6408, 1.263, 1.78, 2.5074)
+PASS_LOADS = (0.001, 0.0028, 0.0047, 0.0078, 0.013, 0.0216, 0.036, 0.06, 0.1)
 
 # Slew thresholds, as fractions of the supply
 LOWER, UPPER = 0.2, 0.8

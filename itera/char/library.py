@@ -43,12 +43,13 @@ def numbers(values):
     return ", ".join(f"{value:.6g}" for value in values)
 
 
-# Index sets by name suffix
-GRIDS = {"": (deck.SLEWS, deck.LOADS), "_pass": (deck.PASS_SLEWS, deck.PASS_LOADS)}
+# Index sets and their name suffixes; the sizes tell the driven and the kit reference grids apart
+GRIDS = (("", (deck.SLEWS, deck.LOADS)), ("", (deck.KIT_SLEWS, deck.KIT_LOADS)),
+         ("_pass", (deck.PASS_SLEWS, deck.PASS_LOADS)))
 
 
 def template_name(kind, slews, loads):
-    for suffix, grid in GRIDS.items():
+    for suffix, grid in GRIDS:
         if grid == (tuple(slews), tuple(loads)):
             return f"{kind}_{len(slews)}x{len(loads)}{suffix}"
     raise IteraError(f"no table template for slews {numbers(slews)} and loads {numbers(loads)}")

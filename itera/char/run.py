@@ -130,6 +130,9 @@ def describe(name, netlist):
     if passed:
         return deck.Cell(name, ports, inputs, outputs, {output: deck.PASS_LOADS for output in outputs},
                          deck.PASS_SLEWS), cell
+    if name in logic.KIT:
+        return deck.Cell(name, ports, inputs, outputs, {output: deck.KIT_LOADS for output in outputs},
+                         deck.KIT_SLEWS), cell
     return deck.Cell(name, ports, inputs, outputs, {output: deck.LOADS for output in outputs}), cell
 
 

@@ -34,6 +34,7 @@ Other targets:
 |---|---|
 | `make check` | builds the core cells and runs signoff's drc, abutment, lvs, lef and original on them (`python -m itera check`) |
 | `make char` | characterises the core cells at typ and slow into build/lib, with Verilog and datasheets (doc/characterisation.md); `python -m itera char --corner typ --vdd 1.0` characterises at another supply |
+| `make between` | simulates every Liberty table of the core, logic and arith cells at the middle of every index cell at typ and slow and lists the entries outside signoff's 5% or 2 ps (doc/characterisation.md, Between grid points); reads what `make itera` builds, outside CI |
 | `make char-plain` | characterises a batch again without the characteriser's levers into build/plain and compares every entry with the run with them (doc/characterisation.md, Levers); outside CI |
 | `make corners` | characterises at every corner of corners/, the fast and study corners too, and runs the energy bench and the carry ripple at each |
 | `make itera` | runs kitref, builds every cell with lef/itera.lef, runs the second pytest pass and `signoff run signoff/itera.toml` |
@@ -72,7 +73,7 @@ A design that uses the library takes the committed views: lef/, lib/, verilog/ a
 | Step | Command | Result |
 |---|---|---|
 | Function, with a VCD | `iverilog -g2012 -DVCD=... -s core_block_tb ...`, then `vvp` | 512 vectors, 0 errors |
-| Timing | `sta ... core_block.tcl`: Liberty typ, a virtual clock of 10 ns, 96.6 ps input slew, 7.8 fF on every output | worst path b[0] to s[3], 0.632 ns |
+| Timing | `sta ... core_block.tcl`: Liberty typ, a virtual clock of 10 ns, 96.6 ps input slew, 7.8 fF on every output | worst path b[0] to s[3], 0.651 ns |
 | SDF | `write_sdf -no_timestamp` in the same script | min and max filled, typ empty, 80 COND entries |
 | Power | `read_vcd -scope core_block_tb/dut` and `report_power` in the same script | 3.96 uW over the 5.12 us of the bench, 34% internal |
 | Function with the SDF | `iverilog -g2012 -gspecify -Tmax -ginterconnect -DSDF=...`, then `vvp` | 512 vectors, 0 errors |
@@ -91,16 +92,16 @@ The library is for structural instantiation, and is no synthesis target. Yosys's
 
 ## Listed misses
 
-Four test cases miss their bound and stay in as strict expected failures, so CI passes while they miss and fails the day one of them passes:
+These test cases miss their bound and stay in as strict expected failures, so CI passes while they miss and fails the day one of them passes:
 
 | Test | Bound | Measured | Why |
 |---|---|---|---|
 | tests/test_power.py, all 56 transitions of it_fa21 | OpenSTA's internal energy within 15% of ngspice's | 44% low | 32 of the vectors move several inputs at once, which no Liberty event describes (doc/characterisation.md, Energy) |
 | tests/test_drive_liberty.py, FO4 of it_inv_4 | bench within 10% of the Liberty | 13% and 11% faster (rise, fall) | the bench's cells are schematic, with no junction or wiring capacitance (doc/cells.md) |
-| tests/test_char_midpoints.py, it_fa21 B to CO delay when A&!CI at slow, between grid points | signoff's 5% or 2 ps | Liberty 12.7% fast | B to CO is not bilinear between 2.8 and 7.8 fF at sharp slews (doc/characterisation.md, Off-grid misses) |
-| tests/test_char_midpoints.py, it_fa21 default CI to S transition at typ, between grid points | signoff's 5% or 2 ps | Liberty 8.3% slow | the default arc's maximum over side states that swap places |
+| tests/test_char_midpoints.py, it_fa21 B to CO delay when A&!CI at slow, between grid points | signoff's 5% or 2 ps | Liberty 15.9% slow | the delay steps across a line of slew and load at sharp slews (doc/characterisation.md, Between grid points) |
+| tests/test_char_between.py, 32 groups of the sample between grid points (cell, arc, state and table, at typ or slow) | signoff's 5% or 2 ps | Liberty up to 9.6% fast and 29.8% slow | default transitions, the largest over side states that swap places, and the pass states of the carry at sharp slews (doc/characterisation.md, Between grid points) |
 
-Beside each miss a guard fails when its gap leaves a band around today's, so a miss cannot grow unseen: FO4 +10% to +25% (Liberty over bench, 14.6% and 12.7% today), power -55% to -35% (-44.4%), B to CO -25% to -6% (-12.7%) and CI to S +5% to +15% (+8.3%).
+Beside each miss a guard fails when its gap leaves a band around today's, so a miss cannot grow unseen: FO4 +10% to +25% (Liberty over bench, 14.6% and 12.7% today), power -55% to -35% (-44.4%), B to CO +8% to +24% (+15.9%), and each group of the sample from half to one and a half times its largest gap.
 
 ## CI budget
 

@@ -33,12 +33,12 @@ The figures are read from the Liberty of each corner, and Models names the secti
 
 ## Timing and energy
 
-The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps and load 23.4 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
+The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps and load 7.8 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
 
 | Arc | Edge | Slew (ps) | Load (fF) | Delay typ (ps) | Delay slow (ps) | Transition typ (ps) | Transition slow (ps) | Energy typ (fJ) | Energy slow (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A to X | rise | 96.6 | 23.4 | 112.6 | 157.7 | 50.3 | 77.9 | 7.75 | 6.37 |
-| A to X | fall | 96.6 | 23.4 | 111.5 | 158.2 | 46.0 | 74.8 | 13.28 | 10.68 |
+| A to X | rise | 96.6 | 7.8 | 92.7 | 126.5 | 25.0 | 38.1 | 7.47 | 6.14 |
+| A to X | fall | 96.6 | 7.8 | 92.0 | 126.4 | 24.4 | 38.1 | 12.92 | 10.39 |
 
 ## Leakage
 

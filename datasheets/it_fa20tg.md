@@ -38,24 +38,24 @@ The figures are read from the Liberty of each corner, and Models names the secti
 
 ## Timing and energy
 
-The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps at its smallest load of 7.8 fF or more, here 7.8 fF, because the pass outputs' 9 x 8 index and the kit's 7 x 7 index share no load above 1 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
+The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps and load 7.8 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
 
 Beside each default arc the Liberty holds one arc for each side state in which the output follows the input, with `when` and `sdf_cond`. The default arc takes the largest delay and, apart from it, the largest transition over those states, and the mean of their energies.
 
 | Arc | Edge | Slew (ps) | Load (fF) | Delay typ (ps) | Delay slow (ps) | Transition typ (ps) | Transition slow (ps) | Energy typ (fJ) | Energy slow (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | A to S | rise | 96.6 | 7.8 | 235.0 | 378.2 | 175.4 | 278.0 | 2.69 | 2.20 |
-| A to S | fall | 96.6 | 7.8 | 262.0 | 413.9 | 134.6 | 224.3 | 5.37 | 4.34 |
-| B to S | rise | 96.6 | 7.8 | 209.0 | 334.2 | 175.9 | 279.9 | 1.62 | 1.34 |
+| A to S | fall | 96.6 | 7.8 | 262.0 | 413.9 | 134.7 | 224.3 | 5.37 | 4.34 |
+| B to S | rise | 96.6 | 7.8 | 209.0 | 334.2 | 176.0 | 279.9 | 1.62 | 1.34 |
 | B to S | fall | 96.6 | 7.8 | 234.5 | 370.8 | 136.5 | 229.6 | 3.38 | 2.78 |
 | CI to S | rise | 96.6 | 7.8 | 158.2 | 235.6 | 173.8 | 275.5 | 0.52 | 0.43 |
 | CI to S | fall | 96.6 | 7.8 | 137.3 | 209.1 | 125.6 | 214.7 | 1.84 | 1.52 |
-| A to CO | rise | 96.6 | 7.8 | 232.4 | 373.3 | 171.8 | 243.5 | -0.37 | -0.26 |
+| A to CO | rise | 96.6 | 7.8 | 232.4 | 373.3 | 171.8 | 243.4 | -0.37 | -0.26 |
 | A to CO | fall | 96.6 | 7.8 | 258.0 | 407.6 | 176.9 | 252.5 | 5.48 | 4.44 |
 | B to CO | rise | 96.6 | 7.8 | 206.5 | 329.5 | 112.3 | 182.4 | -0.59 | -0.44 |
 | B to CO | fall | 96.6 | 7.8 | 230.8 | 364.8 | 121.1 | 198.2 | 3.61 | 2.97 |
 | CI to CO | rise | 96.6 | 7.8 | 70.6 | 96.1 | 138.4 | 170.2 | -0.35 | -0.28 |
-| CI to CO | fall | 96.6 | 7.8 | 71.4 | 96.9 | 114.9 | 145.3 | 2.57 | 2.11 |
+| CI to CO | fall | 96.6 | 7.8 | 71.4 | 97.0 | 114.9 | 145.3 | 2.57 | 2.11 |
 
 An input edge that moves two outputs is one event, and its energy is split evenly over the arcs of both outputs. A negative energy means that the event returned more charge to the supply than it drew, beyond leakage and the load. The charge comes from the input, which couples into the supply through the capacitance of the gates and wires on the rail and, on pass-gate arcs, charges a node through a pass device that then discharges into the supply. The energy per add in a fixture of drivers and loads, beside the kit's own adder, is in doc/study.md.
 

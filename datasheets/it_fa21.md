@@ -38,21 +38,21 @@ The figures are read from the Liberty of each corner, and Models names the secti
 
 ## Timing and energy
 
-The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps at its smallest load of 7.8 fF or more, here 7.8 fF, because the pass outputs' 9 x 8 index and the kit's 7 x 7 index share no load above 1 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
+The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps and load 7.8 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
 
 Beside each default arc the Liberty holds one arc for each side state in which the output follows the input, with `when` and `sdf_cond`. The default arc takes the largest delay and, apart from it, the largest transition over those states, and the mean of their energies.
 
 | Arc | Edge | Slew (ps) | Load (fF) | Delay typ (ps) | Delay slow (ps) | Transition typ (ps) | Transition slow (ps) | Energy typ (fJ) | Energy slow (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A to S | rise | 96.6 | 7.8 | 206.5 | 327.1 | 176.4 | 280.4 | 1.58 | 1.29 |
+| A to S | rise | 96.6 | 7.8 | 206.5 | 327.1 | 176.3 | 280.6 | 1.58 | 1.29 |
 | A to S | fall | 96.6 | 7.8 | 222.0 | 351.2 | 137.9 | 231.2 | 3.46 | 2.85 |
-| B to S | rise | 96.6 | 7.8 | 228.2 | 366.4 | 175.6 | 278.6 | 2.62 | 2.15 |
+| B to S | rise | 96.6 | 7.8 | 228.2 | 366.4 | 175.7 | 278.6 | 2.62 | 2.15 |
 | B to S | fall | 96.6 | 7.8 | 224.2 | 352.2 | 133.9 | 224.6 | 5.21 | 4.24 |
 | CI to S | rise | 96.6 | 7.8 | 159.3 | 237.3 | 174.7 | 276.8 | 0.60 | 0.50 |
-| CI to S | fall | 96.6 | 7.8 | 137.9 | 210.1 | 125.9 | 215.1 | 1.69 | 1.39 |
+| CI to S | fall | 96.6 | 7.8 | 137.9 | 210.1 | 125.8 | 215.1 | 1.69 | 1.39 |
 | A to CO | rise | 96.6 | 7.8 | 204.4 | 325.0 | 112.8 | 183.8 | -0.89 | -0.69 |
-| A to CO | fall | 96.6 | 7.8 | 215.3 | 340.1 | 124.3 | 208.9 | 3.86 | 3.16 |
-| B to CO | rise | 96.6 | 7.8 | 227.2 | 364.1 | 175.0 | 247.0 | -0.68 | -0.52 |
+| A to CO | fall | 96.6 | 7.8 | 215.3 | 340.1 | 124.3 | 209.0 | 3.86 | 3.16 |
+| B to CO | rise | 96.6 | 7.8 | 227.2 | 364.1 | 174.9 | 247.0 | -0.68 | -0.52 |
 | B to CO | fall | 96.6 | 7.8 | 218.6 | 343.0 | 178.7 | 256.0 | 5.69 | 4.61 |
 | CI to CO | rise | 96.6 | 7.8 | 69.7 | 94.8 | 138.3 | 170.5 | -0.28 | -0.21 |
 | CI to CO | fall | 96.6 | 7.8 | 70.3 | 95.3 | 115.4 | 146.7 | 2.56 | 2.09 |

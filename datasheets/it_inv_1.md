@@ -33,12 +33,12 @@ The figures are read from the Liberty of each corner, and Models names the secti
 
 ## Timing and energy
 
-The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps and load 23.4 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
+The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps and load 7.8 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
 
 | Arc | Edge | Slew (ps) | Load (fF) | Delay typ (ps) | Delay slow (ps) | Transition typ (ps) | Transition slow (ps) | Energy typ (fJ) | Energy slow (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | rise | 96.6 | 23.4 | 106.0 | 144.9 | 90.2 | 136.8 | 4.18 | 3.38 |
-| A to Y | fall | 96.6 | 23.4 | 103.5 | 144.8 | 77.4 | 125.9 | -0.41 | -0.17 |
+| A to Y | rise | 96.6 | 7.8 | 66.6 | 86.0 | 46.1 | 58.2 | 4.10 | 3.28 |
+| A to Y | fall | 96.6 | 7.8 | 67.2 | 86.9 | 40.4 | 53.1 | -0.56 | -0.30 |
 
 A negative energy means that the event returned more charge to the supply than it drew, beyond leakage and the load. The charge comes from the input, which couples into the supply through the capacitance of the gates and wires on the rail.
 

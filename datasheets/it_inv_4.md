@@ -33,12 +33,12 @@ The figures are read from the Liberty of each corner, and Models names the secti
 
 ## Timing and energy
 
-The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps and load 23.4 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
+The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps and load 7.8 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
 
 | Arc | Edge | Slew (ps) | Load (fF) | Delay typ (ps) | Delay slow (ps) | Transition typ (ps) | Transition slow (ps) | Energy typ (fJ) | Energy slow (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | rise | 96.6 | 23.4 | 58.7 | 76.8 | 41.1 | 48.5 | 15.26 | 12.01 |
-| A to Y | fall | 96.6 | 23.4 | 59.9 | 78.0 | 36.2 | 44.2 | -3.34 | -2.27 |
+| A to Y | rise | 96.6 | 7.8 | 41.1 | 56.2 | 30.4 | 35.1 | 15.18 | 11.79 |
+| A to Y | fall | 96.6 | 7.8 | 43.5 | 58.3 | 27.2 | 32.2 | -3.50 | -2.59 |
 
 A negative energy means that the event returned more charge to the supply than it drew, beyond leakage and the load. The charge comes from the input, which couples into the supply through the capacitance of the gates and wires on the rail.
 

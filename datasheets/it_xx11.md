@@ -37,15 +37,15 @@ The figures are read from the Liberty of each corner, and Models names the secti
 
 ## Timing and energy
 
-The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps at its smallest load of 7.8 fF or more, here 7.8 fF, because the pass outputs' 9 x 8 index and the kit's 7 x 7 index share no load above 1 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
+The table gives the default arcs, the timing and internal_power groups without `when`. Each table is read at input slew 96.6 ps and load 7.8 fF. Delay is taken from 50% of the input swing to 50% of the output swing, and transition from 20% to 80% of the output swing. The edge is that of the output.
 
 Beside each default arc the Liberty holds one arc for each side state in which the output follows the input, with `when` and `sdf_cond`. The default arc takes the largest delay and, apart from it, the largest transition over those states, and the mean of their energies.
 
 | Arc | Edge | Slew (ps) | Load (fF) | Delay typ (ps) | Delay slow (ps) | Transition typ (ps) | Transition slow (ps) | Energy typ (fJ) | Energy slow (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | A to X | rise | 96.6 | 7.8 | 129.3 | 182.4 | 152.1 | 193.4 | -0.10 | -0.03 |
-| A to X | fall | 96.6 | 7.8 | 167.6 | 264.4 | 154.8 | 265.1 | 1.34 | 1.09 |
-| B to X | rise | 96.6 | 7.8 | 134.1 | 185.1 | 110.8 | 174.7 | 1.43 | 1.13 |
+| A to X | fall | 96.6 | 7.8 | 167.5 | 264.4 | 154.8 | 265.2 | 1.34 | 1.09 |
+| B to X | rise | 96.6 | 7.8 | 134.1 | 185.1 | 110.7 | 174.7 | 1.43 | 1.13 |
 | B to X | fall | 96.6 | 7.8 | 192.3 | 304.3 | 154.4 | 264.5 | 1.98 | 1.63 |
 | A to XN | rise | 96.6 | 7.8 | 202.1 | 308.4 | 199.4 | 314.5 | 1.34 | 1.09 |
 | A to XN | fall | 96.6 | 7.8 | 109.9 | 158.9 | 119.2 | 154.7 | -0.10 | -0.03 |
