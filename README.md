@@ -66,7 +66,7 @@ A design that uses the library takes the committed views: lef/, lib/, verilog/ a
 | lib/itera_arith_typ_1p20V_25C.lib, lib/itera_arith_slow_1p08V_125C.lib | it_fa20tg |
 
 - verilog/CELL.v holds each cell's function and a specify block with delays from the typ Liberty at a point that its comment names, under `timescale 1ns / 1ps`.
-- Outputs of it_xx11, it_fa21 and it_fa20tg are driven through pass gates. A chain of their carries is slower than its summed Liberty stage delays (doc/study.md, Ring oscillators), so the timing of such a chain must come from a simulation of the extracted cells, as our blocks take it.
+- Outputs of it_xx11, it_fa21 and it_fa20tg are driven through pass gates. A chain of their carries is slower than its summed Liberty stage delays (doc/study.md, Ring oscillators). The same holds for a single cell: when a cell drives A, B or CI of these cells and their output carries a large load, STA is optimistic, because the driver also charges the output through the pass devices and the pin capacitance leaves that load out. The timing of any path through these inputs must therefore come from a simulation of the extracted cells, as our blocks take it.
 
 `make example` runs the recipe on the core block (flow/core/core_block.v, a 4-bit adder), from the committed views alone, with tests/cases/designer/core_block_tb.v checking all 512 input vectors and tests/cases/designer/core_block.tcl for OpenSTA. Run on this machine with Icarus Verilog 13.0 and OpenSTA 3.1.0, it printed:
 

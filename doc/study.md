@@ -39,7 +39,7 @@ it_fa21 takes 57% of the kit adder's energy per add at typ and at slow, in 66% o
 
 it_fa20tg and it_fa21 draw the same energy per add within 0.7%, with it_fa20tg 0.14 fJ lower at typ and 0.13 fJ lower at slow, in the same 14 sites. The two methods agree within 0.03% for both, but a difference this small could change sign with the models or the extraction. The worst add of it_fa20tg takes 9% longer than that of it_fa21 at typ and 6% longer at slow, so its energy-delay product is 8% higher at typ and 6% higher at slow. It takes 56% of the kit adder's energy at both corners. Its carry passes one transmission gate a stage (N9 and P9) as in it_fa21, and its eight stages ripple 8% slower than those of it_fa21 on both edges and at both corners.
 
-The glitch counts are a rough comparison. Some glitches clear half the supply by a few mV only (at typ, CO of it_fa21 peaks at 0.610 V in the transition 000 to 010), so a small change in the models or the extraction can move a count by one.
+The glitch counts are a rough comparison. Some glitches clear half the supply by a few mV only (at typ, CO of it_fa21 peaks at 0.610 V in the transition 000 to 010), so a small change in the loads, the models or the extraction can move a count by several.
 
 ## Other corners
 
