@@ -78,15 +78,20 @@ def test_the_count_starts_at_the_first_full_swing():
     assert found.periods == 6 and found.start == pytest.approx(crossing, abs=GRID)
 
 
-def test_the_period_is_the_mean_of_the_second_half():
-    # 0.8 ns periods in the first half, 1.2 ns in the second
+def periods(lengths):
+    """A square wave from 0.5 ns with the given periods, which ends 0.3 ns after its last rise."""
     points, moment = [(0.0, 0.0)], 0.5e-9
-    for period in [0.8e-9] * 6 + [1.2e-9] * 5:
+    for period in lengths:
         points += [(moment - RAMP / 2, 0.0), (moment + RAMP / 2, SUPPLY),
                    (moment + period / 2 - RAMP / 2, SUPPLY), (moment + period / 2 + RAMP / 2, 0.0)]
         moment += period
     points += [(moment - RAMP / 2, 0.0), (moment + RAMP / 2, SUPPLY)]
-    found = bench.count(trace(points, moment + 0.3e-9), SUPPLY, "synthetic")
+    return trace(points, moment + 0.3e-9)
+
+
+def test_the_period_is_the_mean_of_the_second_half():
+    # 0.8 ns periods in the first half, 1.2 ns in the second
+    found = bench.count(periods([0.8e-9] * 6 + [1.2e-9] * 5), SUPPLY, "synthetic")
     assert found.periods == 11 and found.period == pytest.approx(1.2e-9, rel=1e-3)
 
 
@@ -111,13 +116,12 @@ def test_the_window_takes_fifteen_predicted_periods_with_a_floor():
 
 def test_the_end_period_is_the_mean_of_the_last_whole_periods():
     # 0.8 ns periods first, then 1.2 ns, the last six of which make the end period
-    points, moment = [(0.0, 0.0)], 0.5e-9
-    for period in [0.8e-9] * 6 + [1.2e-9] * 7:
-        points += [(moment - RAMP / 2, 0.0), (moment + RAMP / 2, SUPPLY),
-                   (moment + period / 2 - RAMP / 2, SUPPLY), (moment + period / 2 + RAMP / 2, 0.0)]
-        moment += period
-    points += [(moment - RAMP / 2, 0.0), (moment + RAMP / 2, SUPPLY)]
-    assert bench.ending(trace(points, moment + 0.3e-9), SUPPLY) == pytest.approx(1.2e-9, rel=1e-3)
+    assert bench.ending(periods([0.8e-9] * 6 + [1.2e-9] * 7), SUPPLY) == pytest.approx(1.2e-9, rel=1e-3)
+
+
+def test_three_edges_read_as_a_third_of_the_period():
+    # uneven spacing, as three edges set apart travel round a ring that holds them
+    assert bench.ending(periods([0.84e-9, 1.18e-9, 0.92e-9] * 4), SUPPLY) == pytest.approx(0.98e-9, rel=1e-3)
 
 
 @pytest.mark.parametrize("rises, found", [(bench.LAST, False), (bench.LAST + 1, True)])
