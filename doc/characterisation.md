@@ -24,39 +24,56 @@ These files are the only source of a corner. `deck.corner` in itera/char/deck.py
 
 - Thresholds are the kit's: delay at 50%, slew from 20% to 80%.
 - The input is a straight ramp from an ideal source whose 20% to 80% time is the table's slew, so the full ramp lasts slew / 0.6.
-- Driven outputs use the kit's 7 x 7 index. Outputs driven through pass devices (X and XN of it_xx11, S and CO of it_fa21) use a 9 x 8 index of their own, shown below, because XN of it_xx11 with 0.1 pF still lay more than 10% from the rail 5 ns after a sharp edge at slow.
+- The indices are below. Driven outputs take the kit's slews and loads with points added where their tables bend. Outputs driven through pass devices (X and XN of it_xx11, S and CO of it_fa21 and it_fa20tg) take an index of their own whose loads end at 0.1 pF, because XN of it_xx11 with 0.1 pF still lay more than 10% from the rail 5 ns after a sharp edge at slow. The kit reference cells keep the kit's 7 x 7 index.
 - Before the measured edge the related pin makes the opposite edge and the cell rests 8 ns, so every internal node starts from a driven state. The transient's largest step is half the measured ramp on that ramp, whose midpoint is a breakpoint, and 0.05 ns or half the ramp, whichever is larger, everywhere else (Levers below). The run ends 8 ns after the measured ramp. An output that does not start and end within 10% of the rail that its function gives is an error. Driven cells keep the same 8 ns: with 5 ns of settling, it_inv_1 at 0.3 pF lost 12% of its rise energy, because leakage is read at the end of the run.
 - The delay ends at the output's last 50% crossing, so a glitch counts until it has settled. A negative delay is written as measured.
 - One copy of the cell for each load shares a transient. Each copy has its own supply and input sources, and every output of a copy carries that copy's load, as signoff's decks load them.
 - Leakage is the power of every source in each input state, from an operating point.
 - Pin capacitance is the charge that the input source delivers over one edge, divided by the supply, with every output at the smallest load. The Liberty value is the mean over both edges and every side state.
 
-| Index of pass outputs | Values |
-|---|---|
-| Input slew (ns) | 0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.78, 2.5074 |
-| Load (pF) | 0.001, 0.0028, 0.0078, 0.013, 0.0216, 0.036, 0.06, 0.1 |
+| Index | Input slew (ns) | Load (pF) |
+|---|---|---|
+| Driven outputs, 8 x 10 | 0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.001, 0.0028, 0.0078, 0.013, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
+| Pass outputs, 10 x 9 | 0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.4594, 0.6408, 1.263, 1.78, 2.5074 | 0.001, 0.0028, 0.0047, 0.0078, 0.013, 0.0216, 0.036, 0.06, 0.1 |
+| Kit reference cells, 7 x 7 | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 
-With the kit's spacing, CI to CO of it_fa21 interpolated 7.6% (19 ps) fast at 1.885 ns and 4.4 fF at slow and 5.9% at 0.058 ns and 4.4 fF at typ. Pass delays bend hardest below 7.8 fF and above 1.26 ns, and a pass output's transition follows the input ramp below 0.1 ns, so each of those three gaps gets its geometric mean. The slew point at 0.0424 ns was added after tests/test_char_midpoints.py found the typ transition 6% and 9% high at the middle of the 0.0186 to 0.0966 ns cell. That test simulates CI to CO in every side state at the middle of the index cell that holds each of the two points above and compares delay and transition with the Liberty's bilinear interpolation, within signoff's 5% or 2 ps:
+The points beyond the kit's fill the index cells where bilinear interpolation missed signoff's 5% or 2 ps (Between grid points below). A driven output's delay and transition bend hard between 1 and 23.4 fF at slow input ramps, where it_inv_1 A to Y fell 16% short at slow, 2.126 ns and 10.1 fF, so that span takes the pass index's 2.8, 7.8 and 13 fF. it_inv_4 bent between 18.6 and 96.6 ps in the same way, so the driven slews take 42.4 ps as well. Pass delays bend hardest below 7.8 fF, between 0.33 and 0.64 ns and above 1.26 ns, and a pass output's transition follows the input ramp below 0.1 ns, so each of those gaps gets its geometric mean. tests/test_char_midpoints.py simulates CI to CO of it_fa21 in every side state at the middle of the index cell that holds each of two points where the kit's spacing missed (0.058 ns and 4.4 fF at typ, 1.885 ns and 4.4 fF at slow), and compares delay and transition with the Liberty's bilinear interpolation, within signoff's 5% or 2 ps:
 
 | Corner | Middle point | Edge | Delay, Liberty / ngspice (ps) | Transition, Liberty / ngspice (ps) |
 |---|---|---|---|---|
-| typ | 0.0695 ns, 5.3 fF | rise | 48.7 / 50.1 | 102.7 / 100.5 |
-| typ | 0.0695 ns, 5.3 fF | fall | 49.6 / 51.0 | 87.3 / 84.7 |
-| slow | 2.144 ns, 5.3 fF | rise | 278.5 / 284.8 | 2168.0 / 2165.1 |
-| slow | 2.144 ns, 5.3 fF | fall | 281.5 / 288.6 | 2132.7 / 2130.8 |
+| typ | 0.0695 ns, 3.75 fF | rise | 42.0 / 43.1 | 93.6 / 92.4 |
+| typ | 0.0695 ns, 3.75 fF | fall | 43.2 / 44.4 | 81.5 / 80.0 |
+| slow | 2.144 ns, 3.75 fF | rise | 229.5 / 231.5 | 2159.9 / 2159.6 |
+| slow | 2.144 ns, 3.75 fF | fall | 231.8 / 233.8 | 2133.2 / 2132.5 |
 
-The delay is the largest over the side states in which CI moves CO, as the default arc holds it. These figures come from the same simulation as that test, run on the Liberty that `make char` wrote with the characteriser's lever (Levers below), and the off-grid figures below from the same Liberty.
+The delay is the largest over the side states in which CI moves CO, as the default arc holds it. These figures come from the same simulation as that test, run on the Liberty that `make char` wrote with the characteriser's lever (Levers below) and these indices.
 
-### Off-grid misses
+### Between grid points
 
-The review after stage 7 simulated 1,488 entries of it_fa21, it_xx11, it_inv_4 and it_buf_2 between grid points and found 9 of it_fa21's 1,152 entries more than 5% and 2 ps off. tests/test_char_midpoints.py keeps two of them, each at the middle of the index cell that holds the reported point, against the Liberty of `make char`:
+`python -m itera.char.between --config CONFIG --corner CORNER --full` simulates the configuration's cells on their extracted netlists at the middle of every index cell, in every side state, by the characteriser's own method, and compares every delay and transition entry, default and state-dependent, with the Liberty's bilinear interpolation within signoff's 5% or 2 ps. A default entry is compared with the largest delay and, apart from it, the largest transition over the states, as the characteriser writes it. `make between` runs it for the core, logic and arith cells at typ and slow, outside CI:
+
+| Cells | Corner | Entries | Outside, kit index and 9 x 8 | Entries | Outside, these indices | Largest gaps now, Liberty against ngspice |
+|---|---|---|---|---|---|---|
+| it_inv_1, it_xx11, it_fa21 | typ | 8208 | 83 | 10620 | 57 | +12.6% (it_xx11), +12.4% (it_fa21) |
+| it_inv_1, it_xx11, it_fa21 | slow | 8208 | 82 | 10620 | 52 | -7.8% and +29.8% (it_fa21), +10.3% (it_xx11) |
+| it_inv_4, it_buf_2 | typ | 288 | 24 | 504 | 0 | |
+| it_inv_4, it_buf_2 | slow | 288 | 22 | 504 | 0 | |
+| it_fa20tg | typ | 5376 | 33 | 6912 | 27 | -9.6% and +18.7% |
+| it_fa20tg | slow | 5376 | 39 | 6912 | 33 | -8.9% and +17.8% |
+
+The left columns are the same check on the Liberty of commit 3272d53, before the points beyond the kit's were added, and the right ones `make between` on the build of commit b3206c6 (build/between/full/CONFIG_CORNER.txt). it_inv_1 and both logic cells now miss nowhere. The full check took 44 CPU-minutes for the three configurations at both corners (build/times.txt), so CI runs the sample.
+
+tests/test_char_between.py runs a sample of the same points in CI: the middles of the sharpest, the middle and the slowest slew cells, each with the middle of every load cell, for every cell of the three configurations at typ and slow (6,084 entries a corner), and the point of it_inv_1 A to Y at slow, 2.126 ns and 10.1 fF, in both edges, which now agrees within the bound. The sample's misses stay in as strict expected failures, one for each cell, arc, state and table, and beside each a guard holds its largest gap in a band from half to one and a half times today's. They fall into two kinds:
+
+- A default transition is the entry-by-entry largest over the side states. Where the largest state changes inside an index cell, the true largest is a kinked surface, which a bilinear table overstates, in the full check by up to 12.6% (it_xx11 A to X fall at typ, 0.2517 ns and 17.3 fF). These gaps are pessimistic. They take 118 of the full check's 169 misses, along a diagonal of slew and load that crosses the whole table, so a single added point removes few of them.
+- In the pass states of the carry, B to CO of it_fa21 when A&!CI or !A&CI and A to CO of it_fa20tg when B&!CI or !B&CI, the delay and transition bend or jump between index points at sharp slews and small loads. B to CO of it_fa21 when A&!CI at slow and 30.5 ps misses by +29.8% at 1.9 fF (Liberty 55.6 ps, ngspice 42.8 ps) and by -7.8% in the next load cell, at 3.75 fF, on either side of the 2.8 fF point, where the delay climbs in an S-shaped step that no bilinear table follows.
+
+tests/test_char_midpoints.py also keeps the two points that the review after stage 7 reported between grid points, each at the middle of the index cell that holds it:
 
 | Case | Corner | Middle point | Liberty (ps) | ngspice (ps) | Gap |
 |---|---|---|---|---|---|
-| B to CO delay `when` A&!CI, CO falling | slow | 0.0695 ns, 5.3 fF | 123.1 | 141.0 | -12.7% |
-| CI to S transition, default arc, S rising | typ | 0.4851 ns, 28.8 fF | 662.9 | 612.0 | +8.3% |
-
-Both miss signoff's 5% or 2 ps and stay in as strict expected failures that accept only an assertion. Beside each a guard holds the gap in a band (-25% to -6% and +5% to +15%), so a change that makes either worse fails CI. In the first, B reaches CO through a pass gate first and the delay is not bilinear between the 2.8 and 7.8 fF points at sharp slews. The second is the default arc's entry-by-entry maximum over side states that swap places inside the index cell. A load point at 4.7 fF would add a ninth load copy to every pass-output transient (about 12% of the core's characterisation), and a slew point between 0.33 and 0.64 ns a tenth slew (about 11%), so neither was added, and neither was tried.
+| B to CO delay `when` A&!CI, CO falling | slow | 0.0695 ns, 3.75 fF | 95.9 | 82.7 | +15.9%, a listed miss with a band of +8% to +24% |
+| CI to S transition, default arc, S rising | typ | 0.5501 ns, 28.8 fF | 695.7 | 675.5 | +3.0% |
 
 ## Side states
 
@@ -87,8 +104,8 @@ tests/test_power.py checks the booking with OpenSTA. It simulates the generated 
 
 | Sequence (tests/cases) | OpenSTA internal | ngspice internal | Bound | With S's energy doubled |
 |---|---|---|---|---|
-| adder_single.txt, 24 one-input changes | 81.12 fJ | 81.35 fJ (-0.3%) | 5% | 141.73 fJ |
-| adder_sequence.txt, all 56 transitions | 135.51 fJ | 243.78 fJ (-44.4%) | 15%, listed miss with a band of -55% to -35% | 216.32 fJ |
+| adder_single.txt, 24 one-input changes | 81.13 fJ | 81.35 fJ (-0.3%) | 5% | 141.74 fJ |
+| adder_sequence.txt, all 56 transitions | 135.52 fJ | 243.78 fJ (-44.4%) | 15%, listed miss with a band of -55% to -35% | 216.34 fJ |
 
 The sequence of all 56 transitions misses its bound and stays in as a listed miss (xfail, strict). Of its vectors, 32 move two or three inputs at once. They drew 162.7 of the 243.75 fJ in the run before the reference was reckoned apart, and the 12 of them that toggle no output draw 59.5 fJ, which no Liberty group books. Liberty describes one input edge at a time, so this gap belongs to the view and not to the booking. The one-input sequence holds only events that the Liberty describes and agrees within 0.3%. Before the split, with the slowest state's energy on every arc, OpenSTA gave 304.24 fJ for the 56 transitions. In both sequences the copy with S's energy doubled moves OpenSTA's figure by more than 30%, so the comparison would see a double booking.
 
@@ -118,7 +135,7 @@ At input slew 96.6 ps and 23.4 fF, typ, from the Liberty of `make char`:
 
 it_inv_1 is faster than the kit's inverter because its PMOS is 1.30 um against 1.12 um.
 
-The datasheets in datasheets/ are written from the Liberty of both corners, the cell's GDS and the kit's LEF alone, so they do not depend on a signoff run. Each gives the default arc of every pin pair at input slew 96.6 ps and the smallest load of at least 7.8 fF in its table (7.8 fF for pass outputs, 23.4 fF for driven ones), because the two indices share no load above 1 fF. That reason is given only on the pages of cells with pass outputs (the `passed` field of the cell record), and so is the part of the note on negative energy that concerns pass-gate arcs. Every page names the section of cornerMOSlv.lib that each corner's Liberty was characterised with (mos_tt at typ, mos_ss at slow), read through `deck.corner`, and a page is refused when its Liberty's supply or temperature differs from the corner file. Pages of cells with inputs give each input's max_transition (2.5074 ns, the last slew of both indices). The pages of it_tap and it_fill give their area, purpose, corners and leakage.
+The datasheets in datasheets/ are written from the Liberty of both corners, the cell's GDS and the kit's LEF alone, so they do not depend on a signoff run. Each gives the default arc of every pin pair at input slew 96.6 ps and 7.8 fF, a point of both indices. The part of the note on negative energy that concerns pass-gate arcs is given only on the pages of cells with pass outputs (the `passed` field of the cell record). Every page names the section of cornerMOSlv.lib that each corner's Liberty was characterised with (mos_tt at typ, mos_ss at slow), read through `deck.corner`, and a page is refused when its Liberty's supply or temperature differs from the corner file. Pages of cells with inputs give each input's max_transition (2.5074 ns, the last slew of both indices). The pages of it_tap and it_fill give their area, purpose, corners and leakage.
 
 ## Taps and fillers
 
