@@ -113,7 +113,8 @@ def test_the_default_arc_takes_the_largest_delay_and_apart_the_largest_transitio
         ("cell_rise", 0.3), ("cell_fall", 0.3), ("rise_transition", 0.5), ("fall_transition", 0.5)}
     assert all(item.within for item in entries)
     states = {(item.when, item.table): item.simulated for item in entries if item.when}
-    assert states[("!B", "cell_rise")] == pytest.approx(first[0]) and states[("B", "rise_transition")] == pytest.approx(second[1])
+    assert states[("!B", "cell_rise")] == pytest.approx(first[0])
+    assert states[("B", "rise_transition")] == pytest.approx(second[1])
 
 
 def test_a_state_arc_read_against_another_states_figures_misses():

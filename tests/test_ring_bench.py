@@ -295,7 +295,8 @@ def test_a_garbled_netlist_fails(tmp_path, text, words):
 def test_a_kit_ring_without_its_enable_fails(tmp_path):
     path = tmp_path / "ring.spice"
     path.write_text("* ring\n.subckt ring_kit_9 OUT VDD VSS\n.ends\n")
-    refused("ports OUT VDD VSS, not EN OUT VDD VSS", bench.read_ports, path, "ring_kit_9", ring.ports(ring.style("kit")))
+    refused("ports OUT VDD VSS, not EN OUT VDD VSS", bench.read_ports, path, "ring_kit_9",
+            ring.ports(ring.style("kit")))
 
 
 def test_the_ring_may_follow_its_cells_and_continue_its_port_line(tmp_path):

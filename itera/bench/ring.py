@@ -31,7 +31,6 @@ PERIODS = 15  # predicted periods in the window
 FLOOR = 10e-9  # least window
 STEP = 5e-12  # largest time step
 
-
 # A whole period swings OUT below this fraction of the supply and above one minus it
 MARGIN = 0.1
 WHOLE = 5  # whole periods for a ring that runs

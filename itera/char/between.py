@@ -48,8 +48,8 @@ class Entry:
     def describe(self):
         arc = f"when {self.when}" if self.when else "default"
         return (f"{self.cell} {self.pin} to {self.output} {self.table} ({arc}) at {self.slew:.4g} ns, "
-                f"{self.load * 1e3:.3g} fF: Liberty {self.liberty * 1e3:.1f} ps, ngspice {self.simulated * 1e3:.1f} ps, "
-                f"{self.gap * 100:+.1f}%")
+                f"{self.load * 1e3:.3g} fF: Liberty {self.liberty * 1e3:.1f} ps, "
+                f"ngspice {self.simulated * 1e3:.1f} ps, {self.gap * 100:+.1f}%")
 
 
 def middles(index):
