@@ -88,7 +88,7 @@ The library is for structural instantiation, and is no synthesis target. Yosys's
 
 ## Sign-off
 
-`signoff` is the project's sign-off. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The core and kitref configurations end SIGNOFF PASS today. itera ends SIGNOFF OPEN, with only the lock's binding rows of later stages pending (it_fa28's energy and ring rows, and the ring bench's logic items, which wait for its ring). signoff/pending also lists the cells, structures, proofs and faults of later stages. `signoff/NAME.limits.toml` are locked copies of the specification's part of each configuration, and `signoff run` compares them with the lock.
+`signoff` is the project's sign-off. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The core and kitref configurations end SIGNOFF PASS today. itera ends SIGNOFF OPEN, with only the lock's binding rows of later stages pending (it_fa28's energy and ring rows, and the ring bench's logic items, which wait for its ring). signoff/pending also lists the cells, structures, proofs and faults of later stages, and CI's estimated time on 2 cores. `signoff/NAME.limits.toml` are locked copies of the specification's part of each configuration, and `signoff run` compares them with the lock.
 
 ## Listed misses
 
@@ -105,41 +105,41 @@ Beside each miss a guard fails when its gap leaves a band around today's, so a m
 
 ## CI budget
 
-Printed by `python -m itera.budget` (which `make test` runs last) from build/times.txt of `.ci/run` on a clean clone of commit 172c4ec, on 2026-12-20 on this machine with 8 cores and nothing else running. `make test` took 579 s. The last column estimates each step's wall time on a 2-core machine, as the longer of its wall time and its CPU time over two.
+Printed by `python -m itera.budget` (which `make test` runs last) from build/times.txt of `.ci/run` on a clean clone of commit 3848a45, on 2026-12-20 on this machine with 8 cores and nothing else running. `make test` took 1724 s. The last column estimates each step's wall time on a 2-core machine, as the longer of its wall time and its CPU time over two.
 
 | Step | Wall | CPU | Wall on 2 cores, estimated |
 |---|---|---|---|
-| cells core | 1 s | 0.0 min | 0.0 min |
-| char typ core total | 66 s | 6.9 min | 3.4 min |
-| char slow core total | 57 s | 6.0 min | 3.0 min |
-| block core place, route | 3 s | 0.1 min | 0.1 min |
+| cells core | 2 s | 0.1 min | 0.0 min |
+| char typ core total | 141 s | 14.7 min | 7.3 min |
+| char slow core total | 189 s | 17.8 min | 8.9 min |
+| block core place, route | 10 s | 0.2 min | 0.2 min |
 | block core stream | 0 s | 0.0 min | 0.0 min |
-| pytest | 82 s | 1.5 min | 1.4 min |
-| signoff run core | 16 s | 1.4 min | 0.7 min |
-| char typ kitref total | 21 s | 2.0 min | 1.0 min |
-| char slow kitref total | 18 s | 1.7 min | 0.9 min |
-| signoff run kitref | 4 s | 0.3 min | 0.2 min |
+| pytest | 299 s | 11.9 min | 6.0 min |
+| signoff run core | 34 s | 2.9 min | 1.4 min |
+| char typ kitref total | 39 s | 3.7 min | 1.9 min |
+| char slow kitref total | 27 s | 2.5 min | 1.2 min |
+| signoff run kitref | 8 s | 0.6 min | 0.3 min |
 | cells itera | 1 s | 0.1 min | 0.0 min |
 | cells logic | 1 s | 0.0 min | 0.0 min |
-| char typ logic total | 4 s | 0.2 min | 0.1 min |
-| char slow logic total | 4 s | 0.2 min | 0.1 min |
+| char typ logic total | 10 s | 0.5 min | 0.3 min |
+| char slow logic total | 10 s | 0.5 min | 0.2 min |
 | cells arith | 1 s | 0.0 min | 0.0 min |
-| char typ arith total | 57 s | 4.9 min | 2.4 min |
-| char slow arith total | 54 s | 4.6 min | 2.3 min |
-| block itera place, route | 6 s | 0.1 min | 0.1 min |
+| char typ arith total | 139 s | 11.8 min | 5.9 min |
+| char slow arith total | 163 s | 14.1 min | 7.1 min |
+| block itera place, route | 21 s | 0.3 min | 0.4 min |
 | block itera stream | 0 s | 0.0 min | 0.0 min |
-| ring it_fa21 layout | 4 s | 0.1 min | 0.1 min |
-| ring it_fa20tg layout | 3 s | 0.1 min | 0.1 min |
-| ring kit layout | 3 s | 0.1 min | 0.1 min |
-| pytest itera | 57 s | 1.1 min | 1.0 min |
-| bench energy slow_1p08V_125C | 56 s | 2.1 min | 1.0 min |
-| bench energy typ_1p20V_25C | 52 s | 2.1 min | 1.1 min |
-| bench ring slow_1p08V_125C | 66 s | 2.2 min | 1.1 min |
-| bench ring typ_1p20V_25C | 68 s | 2.3 min | 1.2 min |
-| signoff run itera | 98 s | 10.6 min | 5.3 min |
-| all steps, benches inside signoff counted once | 562 s | 41.9 min | 22.2 min |
+| ring it_fa21 layout | 11 s | 0.2 min | 0.2 min |
+| ring it_fa20tg layout | 6 s | 0.1 min | 0.1 min |
+| ring kit layout | 8 s | 0.1 min | 0.1 min |
+| pytest itera | 233 s | 10.4 min | 5.2 min |
+| bench energy typ_1p20V_25C | 181 s | 4.3 min | 3.0 min |
+| bench energy slow_1p08V_125C | 193 s | 4.2 min | 3.2 min |
+| bench ring slow_1p08V_125C | 247 s | 11.0 min | 5.5 min |
+| bench ring typ_1p20V_25C | 254 s | 12.9 min | 6.4 min |
+| signoff run itera | 338 s | 36.2 min | 18.1 min |
+| all steps, benches inside signoff counted once | 1693 s | 128.9 min | 64.9 min |
 
-The energy and ring benches run inside `signoff run itera`, so their rows are part of that step's time and the sum leaves them out. The Python install took 8 s before these steps. The whole run took 41.9 CPU-minutes, about 22 minutes on 2 cores by the estimate. The core's characterisation took 12.9 CPU-minutes at typ and slow with the characteriser's lever (doc/characterisation.md, Levers), and it_fa20tg's 9.5. Against the clean-clone run of 7be4d09 (27 CPU-minutes), the arith batch, the third ring, it_fa20tg in the energy bench and the larger signoff run of itera add the rest.
+The energy and ring benches run inside `signoff run itera`, so their rows are part of that step's time and the sum leaves them out. The Python install took 14 s before these steps. The whole run took 128.9 CPU-minutes, about 65 minutes on 2 cores by the estimate, which passes the specification's 60 minutes, so signoff/pending holds the row ci:two_cores. Against the clean-clone run of 172c4ec (41.9 CPU-minutes), the larger indices (doc/characterisation.md), the sample between grid points in both pytest passes and the starts of the ring bench (doc/study.md, Ring oscillators) add to the time, and this machine runs slower: the characteriser of that commit took 24.5 CPU-minutes for the core's two corners here (`make test` of commit b3ebdcf, build/times.txt), against 12.9 in that run and 32.5 with the larger indices in this one.
 
 ## Tools
 

@@ -242,7 +242,7 @@ itera/lef.py writes the abstract from the streamed GDS (`block_lef`). SIZE is th
 
 ### Results
 
-From `make rings` in the clean-clone `.ci/run` of commit 7be4d09 (build/ring/STYLE/openroad.log and build/times.txt) on this machine, for ring_it_fa20tg_9 of commit 172c4ec, and for ring_kit_9 from `make ring STYLE=kit` at commit 27570e2, all at a target utilisation of 80%:
+From `make rings` in the clean-clone `.ci/run` of commit 7be4d09 (build/ring/STYLE/openroad.log and build/times.txt) on this machine, for ring_it_fa20tg_9 of commit 172c4ec, and for ring_kit_9 of the clean-clone `.ci/run` of commit 3848a45, all at a target utilisation of 80%:
 
 | Figure | ring_it_fa21_9 | ring_it_fa20tg_9 | ring_kit_9 |
 |---|---|---|---|
@@ -253,13 +253,13 @@ From `make rings` in the clean-clone `.ci/run` of commit 7be4d09 (build/ring/STY
 | Utilisation, netlist alone | 363.7 um2, 71.3% | 363.7 um2, 71.3% | 217.7 um2, 81.1% |
 | Pin access | 67 of 67 pins | no pin without access points (stdCellPinNoAp 0) | no pin without access points (stdCellPinNoAp 0) |
 | Detailed routing, violations after each iteration | 2, 1, 0 | 0 | 1, 0 |
-| Routed wire length | 263 um (Metal2 156 um, Metal3 107 um), 101 vias | 251 um (Metal2 155 um, Metal3 96 um), 95 vias | 230 um (Metal2 139 um, Metal3 91 um), 92 vias |
+| Routed wire length | 263 um (Metal2 156 um, Metal3 107 um), 101 vias | 251 um (Metal2 155 um, Metal3 96 um), 95 vias | 231 um (Metal2 139 um, Metal3 91 um), 92 vias |
 | OpenROAD antenna check | 0 net and 0 pin violations | 0 net and 0 pin violations | 0 net and 0 pin violations |
-| Layout step, whole | 4.3 s wall | 3 s wall | 11.2 s wall, with other runs on the machine |
+| Layout step, whole | 4.3 s wall | 3 s wall | 8.0 s wall |
 
 The die is the core plus the platform's margins, which hold the route from the buffer to OUT. The margins take 43% of the it_fa21 ring and 50% of the kit ring.
 
-`signoff run signoff/itera.toml` of the same runs, and `--only drc,lvs,pex,lef,original` at commit 27570e2 for ring_kit_9, with the rings as `[[cell]]` entries (row = false, bench = "ring"), gave:
+`signoff run signoff/itera.toml` of the same runs, with the rings as `[[cell]]` entries (row = false, bench = "ring"), gave:
 
 | Check | ring_it_fa21_9 | ring_it_fa20tg_9 | ring_kit_9 |
 |---|---|---|---|

@@ -67,9 +67,9 @@ The bench `python -m itera.bench.ring` measures each ring and predicts its perio
     name = "ring"
     command = ".venv/bin/python -m itera.bench.ring"
     cell = ["ring_it_fa21_9", "ring_it_fa20tg_9", "ring_kit_9"]
-    minutes = 10
+    minutes = 25
 
-By hand it takes `--corner`, `--folder` and `--netlist` (one file that holds every ring), and reads build/extracted/ring_STYLE_9.spice by default, which `make rings` writes. `--schematic` simulates each ring's CDL with the cells' extracted netlists instead, for use before a layout exists. `python -m itera ro --adder STYLE --stages N [--corner slow]` lays out, extracts and measures one ring of any odd N of at least 3 and prints the same figures.
+By hand it takes `--corner`, `--folder` and `--netlist` (one file that holds every ring), and reads build/extracted/ring_STYLE_9.spice by default, which `make rings` writes. `--schematic` simulates each ring's CDL with the cells' extracted netlists instead, for use before a layout exists, and its prediction still reads the routed netlist and SPEF where build/ring holds them. `python -m itera ro --adder STYLE --stages N [--corner slow]` lays out, extracts and measures one ring of any odd N of at least 3 and prints the same figures.
 
 ### Measurement
 
@@ -97,7 +97,7 @@ OpenSTA 3.1.0 reads our Liberty at the corner (itera_core and itera_logic, with 
 OpenSTA breaks a combinational loop by itself while it levelizes, at the carry arc of the stage that it reaches first from a tie cell, and set_disable_timing does not move that break. The broken arc then has no delay in any reported path. The bench therefore opens the loop in the netlist:
 
 - The input A of u_invert_0 moves from net carry_0 to a new input port, lap_in. The SPEF is read after this change, so carry_0 keeps the pin's node and capacitance. Read before it, OpenSTA drops both. Without a SPEF, the pin's capacitance is set on carry_0.
-- Every arc from a tied input is disabled. OpenSTA otherwise merged their slews into the stage output: in a three-stage ring at typ, the fall slew at CO of it_fa21 was 0.104 ns from the tied A against 0.050 ns from CI. The tie constants still select the conditional arcs (A&!B for CI to CO of both adders, !B for the xor2).
+- Every arc from a tied input is disabled. OpenSTA otherwise merged their slews into the stage output: in a three-stage ring at typ, the fall slew at CO of it_fa21 was 0.104 ns from the tied A against 0.050 ns from CI. The tie constants still select the conditional arcs (A&!B for CI to CO of both adders, !B for the xor2). EN of the kit ring is held at 1 by case analysis, so its arc never switches either.
 - The rise and fall slews at lap_in are set to those of u_carry_0's output, which drives the cut pin in the ring, and the two are iterated until they agree within 1 fs. They settled in two passes.
 - Each lap is `report_checks -unconstrained -rise_from [get_ports lap_in] -to u_carry_0/CO -fields {slew cap input_pins}` (and -fall_from, and X for the kit), which lists every stage's pins with their slew, load and delay. The bench checks each lap pin by pin and edge by edge against the ring. The period is the lap that starts rising plus the lap that starts falling.
 
@@ -105,15 +105,15 @@ The wire from u_carry_0 to u_invert_0 is the one wire whose delay is left out, t
 
 ### Results
 
-From `python -m itera.bench.ring --corner typ` and `--corner slow` on a build of commit 27570e2, after `make test` and `make ring STYLE=kit` (build/ring_bench/CORNER). The it_fa21 and it_fa20tg rows equal those of the bench inside signoff in the clean-clone `.ci/run` of commit 172c4ec.
+From the ring bench inside `signoff run signoff/itera.toml`, in the clean-clone `.ci/run` of commit 3848a45 on this machine (build/signoff/itera/spec/ring/CORNER/command.log):
 
 | Corner | Ring | Stages | Whole periods | Measured period (ps) | Predicted period (ps) | Gap (%) |
 |---|---|---|---|---|---|---|
-| typ, 1.20 V, 25 C | it_fa21 | 9 | 10 | 1928.9 | 1467.1 | -23.94 |
-| typ, 1.20 V, 25 C | it_fa20tg | 9 | 11 | 1861.9 | 1472.9 | -20.89 |
+| typ, 1.20 V, 25 C | it_fa21 | 9 | 11 | 1928.9 | 1517.5 | -21.33 |
+| typ, 1.20 V, 25 C | it_fa20tg | 9 | 11 | 1861.9 | 1522.1 | -18.25 |
 | typ, 1.20 V, 25 C | kit | 9 | 14 | 3066.3 | 3170.7 | 3.40 |
-| slow, 1.08 V, 125 C | it_fa21 | 9 | 10 | 3181.7 | 2479.5 | -22.07 |
-| slow, 1.08 V, 125 C | it_fa20tg | 9 | 11 | 3072.9 | 2492.4 | -18.89 |
+| slow, 1.08 V, 125 C | it_fa21 | 9 | 10 | 3181.7 | 2496.8 | -21.53 |
+| slow, 1.08 V, 125 C | it_fa20tg | 9 | 11 | 3072.9 | 2508.3 | -18.38 |
 | slow, 1.08 V, 125 C | kit | 9 | 14 | 4948.2 | 5048.8 | 2.03 |
 
 The gap is (predicted - measured) / measured. The periods of the other starts, from the same runs:
@@ -127,23 +127,25 @@ The gap is (predicted - measured) / measured. The periods of the other starts, f
 | slow | it_fa20tg | 3085.1 | 3085.0 | 3085.0 | 0.00 |
 | slow | kit | 4982.8 | 4982.8 | 4982.8 | 0.00 |
 
-One corner of the bench, the three rings in four runs each on four cores, took 10.4 CPU-minutes at typ and 9.4 at slow in 186 and 174 s of wall time (build/times.txt), so its `minutes` of 25 leaves a margin of more than 2 on one core. `python -m itera ro --adder STYLE --stages 9` runs the same starts for one ring.
+One corner of the bench took 12.9 CPU-minutes at typ and 11.0 at slow in that run, in 254 and 247 s of wall time (build/times.txt), so its `minutes` of 25 leaves a margin of about 2 on one core. `python -m itera ro --adder STYLE --stages 9` runs the same starts for one ring.
 
-Before the layout existed, each ring was also simulated from its schematic with the extracted cells and no wiring (`python -m itera.bench.ring --corner CORNER --schematic`). Those predictions had no wire parasitics:
+Each ring was also simulated from its schematic with the extracted cells and no wiring, and predicted without wire parasitics: `python -m itera.bench.ring --corner CORNER --schematic` on the build of commit 3848a45 with build/ring moved away, so that no SPEF was found, after `signoff extract signoff/kitref.toml sg13g2_nand2_1 sg13g2_tiehi sg13g2_tielo` had written the kit cells that no other step extracts:
 
 | Corner | Ring | Measured period (ps) | Predicted period, no wires (ps) | Gap (%) |
 |---|---|---|---|---|
-| typ | it_fa21 | 1415.9 | 1270.1 | -10.30 |
-| typ | kit | 2561.0 | 2913.9 | 13.78 |
-| slow | it_fa21 | 2323.2 | 2151.1 | -7.41 |
-| slow | kit | 4123.3 | 4634.0 | 12.39 |
+| typ | it_fa21 | 1415.9 | 1313.3 | -7.24 |
+| typ | it_fa20tg | 1463.3 | 1354.7 | -7.42 |
+| typ | kit | 2561.2 | 2913.9 | 13.77 |
+| slow | it_fa21 | 2323.3 | 2158.8 | -7.08 |
+| slow | it_fa20tg | 2404.7 | 2231.5 | -7.20 |
+| slow | kit | 4123.5 | 4634.0 | 12.38 |
 
-OpenSTA's period for the it_fa21 ring lies 22% to 24% below the measured one, for the it_fa20tg ring 19% to 21% below it, and for the kit ring 2% to 3.4% above it. The sign of the gap of our two rings is what the architecture expects of a passive carry chain, and the carry of it_fa20tg passes a transmission gate in the same way. In each it_fa21 stage the carry passes a transmission gate with no gain, so it_inv_1 drives the CO side as well as the CI pin. The CI capacitance in the Liberty was measured with CO at the smallest load (doc/characterisation.md), and a table lookup on CI's slew cannot carry the driver's strength into the pass gate's delay. Layout adds wiring on both sides of every gate. The measured period rose 36% from the schematic to the extracted ring at typ, where OpenSTA's rose 16% with the SPEF. Each kit stage restores the level through driven CMOS outputs, so table delays add up as a timer assumes. The kit's Liberty runs a few percent slow against the kit's extracted layout. These gaps are results of the study, and nothing was tuned to close them.
+OpenSTA's period for the it_fa21 ring lies 21% to 22% below the measured one, for the it_fa20tg ring 18% below it, and for the kit ring 2% to 3.4% above it. The sign of the gap of our two rings is what the architecture expects of a passive carry chain, and the carry of it_fa20tg passes a transmission gate in the same way. In each it_fa21 stage the carry passes a transmission gate with no gain, so it_inv_1 drives the CO side as well as the CI pin. The CI capacitance in the Liberty was measured with CO at the smallest load (doc/characterisation.md), and a table lookup on CI's slew cannot carry the driver's strength into the pass gate's delay. Layout adds wiring on both sides of every gate. The measured period rose 36% from the schematic to the extracted ring at typ, where OpenSTA's rose 16% with the SPEF. Each kit stage restores the level through driven CMOS outputs, so table delays add up as a timer assumes. The kit's Liberty runs a few percent slow against the kit's extracted layout. These gaps are results of the study, and nothing was tuned to close them.
 
 The it_fa20tg ring runs 3.5% faster than the it_fa21 ring at both corners, although its eight-stage ripple is 8% slower. The ring restores the level with an it_inv_1 after every stage, where in the ripple the carry passes all eight stages with no gate between them.
 
 ## Not yet measured
 
 - it_fa28, its energy, delay, ripple and ring, and the ranking of all four styles at their least-energy and equal-delay sizes.
-- it_fa20tg at fast, sf and fs, its ring from the schematic, and the split of its energy between the adder's supply and the drivers'.
+- it_fa20tg at fast, sf and fs, and the split of its energy between the adder's supply and the drivers'.
 - The energy of it_fa21 against its device widths in this extracted fixture. The schematic sweep in doc/cells.md chose the narrowest devices.
