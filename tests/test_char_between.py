@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ROOT
-from itera.char import between
+from itera.char import between, deck
 
 # THE REPORTED POINT
 # it_inv_1 A to Y at slow, 2.126 ns and 10.1 fF, where bilinear interpolation between the kit's 1 and 23.4 fF fell
@@ -10,13 +10,13 @@ REPORTED = ("slow", "it_inv_1", (2.126,), (0.0101, 0.0202))
 
 
 def needs(config, corner):
-    path = ROOT / between.library_path(config, between.deck.corner(corner))
+    path = ROOT / between.library_path(config, deck.corner(corner))
     if not path.is_file():
         pytest.fail(f"no {path.relative_to(ROOT)}: run make char first")
 
 
 @pytest.fixture(scope="module")
-def reported(tmp_path_factory, request):
+def reported(tmp_path_factory):
     corner, name, slews, loads = REPORTED
     needs("core", corner)
     entries, _, _ = between.measure("core", corner, only=[name], root=tmp_path_factory.mktemp("reported"),
